@@ -13,13 +13,13 @@ vref vref_src 0 0.5
 rref vref_src vref 50
 cref vref 0 10n
 
-* 4 us of refresh, then dark pixels: rst in clocks 0 to 6, rfsh in clock 6, sel to clock 36
+* 4 us of refresh, then dark pixels: rst in clocks 0 to 6, rfsh in clock 5, sel to clock 36
 vrst rst 0 pwl(0 0 200n 0 201n {vddd} 4.35u {vddd} 4.351u 0 6.0u 0 6.001u {vddd} 6.35u {vddd} 6.351u 0
 + 8.0u 0 8.001u {vddd} 8.35u {vddd} 8.351u 0)
 vsel sel 0 pwl(0 0 200n 0 201n {vddd} 5.85u {vddd} 5.851u 0 6.0u 0 6.001u {vddd} 7.85u {vddd} 7.851u 0
 + 8.0u 0 8.001u {vddd} 9.85u {vddd} 9.851u 0)
-vrfsh rfsh 0 pwl(0 0 200n 0 201n {vddd} 4.0u {vddd} 4.001u 0 4.3u 0 4.301u {vddd} 4.35u {vddd} 4.351u 0
-+ 6.3u 0 6.301u {vddd} 6.35u {vddd} 6.351u 0 8.3u 0 8.301u {vddd} 8.35u {vddd} 8.351u 0)
+vrfsh rfsh 0 pwl(0 0 200n 0 201n {vddd} 4.0u {vddd} 4.001u 0 4.25u 0 4.251u {vddd} 4.3u {vddd} 4.301u 0
++ 6.25u 0 6.251u {vddd} 6.3u {vddd} 6.301u 0 8.25u 0 8.251u {vddd} 8.3u {vddd} 8.301u 0)
 vtrim trim 0 0
 vcmpclk cmp_clk 0 0
 vhalf half 0 0

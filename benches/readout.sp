@@ -10,7 +10,7 @@ vpix pix 0 pwl(0 0
 + 18.685u 0 18.705u -2 20.225u -2 20.245u 0
 + 22.685u 0 22.705u -1 24.225u -1 24.245u 0)
 .control
-save out v(vref) ready sample code5 code4 code3 code2 code1 code0
+save out v(vref) v(vdd) xdut.xcore.sum ready sample code5 code4 code3 code2 code1 code0
 tran 2n 26.4u uic
 
 * the pattern must not start before ready
@@ -47,6 +47,17 @@ let errs[2] = err_half
 let errs[3] = err_dark2
 let err_mv = vecmax(errs)
 print err_mv
+
+* Summing node at the reset after the full-scale pixel. The isolated p-well of S_rst sits on sum,
+* so its junctions are the n+ at out and the n-isolation at vdd; a positive figure is forward bias.
+meas tran sum_peak max v(xdut.xcore.sum) from=20.325u to=20.675u
+let well_out = v(xdut.xcore.sum) - v(out)
+let well_iso = v(xdut.xcore.sum) - v(vdd)
+meas tran well_out_max max well_out from=18.325u to=26.4u
+meas tran well_iso_max max well_iso from=18.325u to=26.4u
+let sum_peak_v = sum_peak
+let well_forward_mv = max(well_out_max, well_iso_max) * 1e3
+print sum_peak_v well_forward_mv
 
 let last = length(time) - 1
 let trim_code = 32*(v(code5)[last] gt 0.6) + 16*(v(code4)[last] gt 0.6) + 8*(v(code3)[last] gt 0.6) + 4*(v(code2)[last] gt 0.6) + 2*(v(code1)[last] gt 0.6) + (v(code0)[last] gt 0.6)

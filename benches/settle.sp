@@ -14,11 +14,11 @@ rref vref_src vref 50
 cref vref 0 10n
 
 * Controls at the logic level with 1 ns edges: 4 us of refresh, one pixel whose transfer is
-* stretched to 4 us, and a 2 us reset after it with the refresh in its seventh clock.
+* stretched to 4 us, and a 2 us reset after it with the refresh in its sixth clock (clock 5).
 vrst rst 0 pwl(0 0 200n 0 201n {vddd} 4.55u {vddd} 4.551u 0 8.75u 0 8.751u {vddd})
 vsel sel 0 pwl(0 0 200n 0 201n {vddd} 8.55u {vddd} 8.551u 0 8.75u 0 8.751u {vddd})
-vrfsh rfsh 0 pwl(0 0 200n 0 201n {vddd} 4.2u {vddd} 4.201u 0 4.5u 0 4.501u {vddd} 4.55u {vddd} 4.551u 0
-+ 9.05u 0 9.051u {vddd} 9.1u {vddd} 9.101u 0)
+vrfsh rfsh 0 pwl(0 0 200n 0 201n {vddd} 4.2u {vddd} 4.201u 0 4.45u 0 4.451u {vddd} 4.5u {vddd} 4.501u 0
++ 9.0u 0 9.001u {vddd} 9.05u {vddd} 9.051u 0)
 vtrim trim 0 0
 vcmpclk cmp_clk 0 0
 vhalf half 0 0

@@ -26,7 +26,7 @@ module gribuf_ctrl (
     // pixel phases
     localparam logic [5:0] LAST_PHASE  = 6'd39;
     localparam logic [5:0] RESET_END   = 6'd6;
-    localparam logic [5:0] REFRESH     = 6'd6;
+    localparam logic [5:0] REFRESH     = 6'd5;
     localparam logic [5:0] TRIM_START  = 6'd8;
     localparam logic [5:0] SELECT_END  = 6'd36;
     localparam logic [5:0] COMPARE     = 6'd37;

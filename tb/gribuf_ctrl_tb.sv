@@ -80,9 +80,9 @@ module gribuf_ctrl_tb;
         if (period <= 1)
             return 8'b1110_0000;
         if (period <= 7)
-            return {resetting, resetting, phase == 6, phase >= 8 && phase <= 36,
+            return {resetting, resetting, phase == 5, phase >= 8 && phase <= 36,
                     phase == 37, 1'b1, 1'b0, 1'b0};
-        return {resetting, resetting || transfer, phase == 6, 1'b0, 1'b0, 1'b0,
+        return {resetting, resetting || transfer, phase == 5, 1'b0, 1'b0, 1'b0,
                 period >= 9 && phase >= 37, period >= 9};
     endfunction
 

@@ -77,15 +77,9 @@ T {half step} 1760 -560 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -460 0 0 {name=MH0 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -490 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1780 -460 0 0 {name=l34 lab=iref}
-C {lab_pin.sym} 1820 -430 0 1 {name=l35 lab=half_mid}
+C {lab_pin.sym} 1820 -430 0 1 {name=l35 lab=half_tail}
 C {lab_pin.sym} 1820 -460 0 1 {name=l36 lab=vdd}
-T {two units in series: u/2} 1760 -415 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -300 0 0 {name=MH1 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -330 0 1 {name=l37 lab=half_mid}
-C {lab_pin.sym} 1780 -300 0 0 {name=l38 lab=iref}
-C {lab_pin.sym} 1820 -270 0 1 {name=l39 lab=half_tail}
-C {lab_pin.sym} 1820 -300 0 1 {name=l40 lab=vdd}
-T {two units in series: u/2} 1760 -255 0 0 0.2 0.2 {}
+T {one unit into fn: half a code step, which moves one unit from fn to fp} 1760 -415 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -120 0 0 {name=MHN l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 -150 0 1 {name=l41 lab=half_tail}
 C {lab_pin.sym} 1700 -120 0 0 {name=l42 lab=half_b}

@@ -197,18 +197,18 @@ C {lab_pin.sym} 1280 440 0 0 {name=l213 lab=bn}
 C {lab_pin.sym} 1320 410 0 1 {name=l214 lab=vdd}
 C {lab_pin.sym} 1320 440 0 1 {name=l215 lab=vdd}
 T {2x, charges gn faster than the feed} 1280 485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 440 0 0 {name=MNOUT l=1u w=56u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 440 0 0 {name=MNOUT l=1u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 410 0 1 {name=l216 lab=onc}
 C {lab_pin.sym} 1540 440 0 0 {name=l217 lab=gn}
 C {lab_pin.sym} 1580 470 0 1 {name=l218 lab=vss}
 C {lab_pin.sym} 1580 440 0 1 {name=l219 lab=vss}
-T {7x the sink} 1540 485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 440 0 0 {name=MNOCAS l=1u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {6x the sink: lower Gm, higher mirror pole} 1540 485 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 440 0 0 {name=MNOCAS l=1u w=72u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 410 0 1 {name=l220 lab=out}
 C {lab_pin.sym} 1800 440 0 0 {name=l221 lab=gcn}
 C {lab_pin.sym} 1840 470 0 1 {name=l222 lab=onc}
 C {lab_pin.sym} 1840 440 0 1 {name=l223 lab=vss}
-T {output cascode, wide for 1 mA} 1800 485 0 0 0.15 0.15 {}
+T {output cascode, 1 mA at slow, gate load on the mirror pole} 1800 485 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2080 440 0 0 {name=CNSHIFT model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 410 0 1 {name=l224 lab=gn}
 C {lab_pin.sym} 2080 470 0 1 {name=l225 lab=gcn}
@@ -266,30 +266,30 @@ C {lab_pin.sym} 1540 660 0 0 {name=l257 lab=gp}
 C {lab_pin.sym} 1580 690 0 1 {name=l258 lab=vss}
 C {lab_pin.sym} 1580 660 0 1 {name=l259 lab=vss}
 T {copies the sink current up} 1540 705 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 660 0 0 {name=MPMCAS l=0.5u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 660 0 0 {name=MPMCAS l=0.5u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 630 0 1 {name=l260 lab=dp}
 C {lab_pin.sym} 1800 660 0 0 {name=l261 lab=vcn}
 C {lab_pin.sym} 1840 690 0 1 {name=l262 lab=mp}
 C {lab_pin.sym} 1840 660 0 1 {name=l263 lab=vss}
-T {holds the copy at the sink's drain voltage} 1800 705 0 0 0.15 0.15 {}
+T {holds the copy at the sink's drain, wide for 1 mA up} 1800 705 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 660 0 0 {name=MPODIODE l=1u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 690 0 1 {name=l264 lab=dp}
 C {lab_pin.sym} 2060 660 0 0 {name=l265 lab=dp}
 C {lab_pin.sym} 2100 630 0 1 {name=l266 lab=vdd}
 C {lab_pin.sym} 2100 660 0 1 {name=l267 lab=vdd}
 T {PMOS output mirror input, short for a fast dp} 2060 705 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2340 660 0 0 {name=MPOUT l=1u w=84u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2340 660 0 0 {name=MPOUT l=1u w=72u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2360 690 0 1 {name=l268 lab=opc}
 C {lab_pin.sym} 2320 660 0 0 {name=l269 lab=dp}
 C {lab_pin.sym} 2360 630 0 1 {name=l270 lab=vdd}
 C {lab_pin.sym} 2360 660 0 1 {name=l271 lab=vdd}
-T {7x the diode} 2320 705 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 660 0 0 {name=MPOCAS l=1u w=200u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6x the diode: lower Gm, higher mirror pole} 2320 705 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 660 0 0 {name=MPOCAS l=1u w=120u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 690 0 1 {name=l272 lab=out}
 C {lab_pin.sym} 2580 660 0 0 {name=l273 lab=gcp}
 C {lab_pin.sym} 2620 630 0 1 {name=l274 lab=opc}
 C {lab_pin.sym} 2620 660 0 1 {name=l275 lab=vdd}
-T {output cascode, wide for 1 mA} 2580 705 0 0 0.15 0.15 {}
+T {output cascode, 1 mA at slow, gate load on the mirror pole} 2580 705 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2860 660 0 0 {name=CPSHIFT model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 2860 630 0 1 {name=l276 lab=dp}
 C {lab_pin.sym} 2860 690 0 1 {name=l277 lab=gcp}

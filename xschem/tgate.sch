@@ -80,11 +80,11 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -60 0 0 {name=MTN l=0.8u w=0.24u ng=1 m=1 mo
 C {lab_pin.sym} 1340 -90 0 1 {name=l37 lab=vref}
 C {lab_pin.sym} 1340 -30 0 1 {name=l38 lab=sum}
 C {lab_pin.sym} 1300 -60 0 0 {name=l39 lab=trim}
-C {lab_pin.sym} 1340 -60 0 1 {name=l40 lab=sum}
-T {weak: little leak at the dip} 1260 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1340 -60 0 1 {name=l40 lab=vss}
+T {weak: leaks at the dip with its body at vss} 1260 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 1680 -160 0 0 {name=D1 model=isolbox l=6u w=8u spiceprefix=X}
 C {lab_pin.sym} 1680 -220 0 0 {name=l41 lab=sum}
 C {lab_pin.sym} 1680 -160 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 1680 -100 0 0 {name=l43 lab=vss}
-T {isolated p-well for MRN, MRDN, MTN} 1620 -60 0 0 0.2 0.2 {}
+T {isolated p-well for MRN and MRDN only, no vref junction} 1620 -60 0 0 0.2 0.2 {}
 T {size estimated until layout} 1620 -40 0 0 0.2 0.2 {}
