@@ -7,8 +7,11 @@ gribuf trim: one mismatch sample through the 18 us power-up, offset before and a
 * the bus is held dark through the whole power-up
 vpix pix 0 0
 .control
+* only the nodes that the measures read, and no event history of the logic
+esave none
 save out v(vref) code5 code4 code3 code2 code1 code0
-tran 5n 16.7u uic
+* The clock edges already set the step, so it may stretch to half a clock period between them.
+tran 25n 16.7u uic
 
 * The sequencer starts at 325 ns. The untrimmed offset is read at the end of the second refresh
 * period (mid-scale code), the trimmed one at the end of reset in the settling period.

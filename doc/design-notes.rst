@@ -78,3 +78,23 @@ The block deck's operating point settled with the SR latch balanced near 1.6 V, 
 Level-down shifter with a negative delay
 ----------------------------------------
 A first stage on vddd tripped near 0.5 V, so the rising delay measured negative. The input inverter of lsdn now runs on vdd and trips near vdd/2.
+
+Reset margin for the drawn OTA
+------------------------------
+Through the 5.4 pF shifters the gate capacitance of each output cascode lands on its mirror node (gcn on gn, gcp on dp), and with 200 um and 120 um cascodes that was the largest load on both. The reset margin at slow was 58.3 deg, too little for the layout's own capacitance on those nodes. We lowered the output mirror ratio from 7 to 6 (MNOUT 48 um, MPOUT 72 um) and narrowed the output cascodes to 72 um (N) and 120 um (P). The 6x mirror alone took the upward peak current at slow to 1.03 mA, barely over its 1 mA row, because the copy cascode MPMCAS saturates first. At 32 um it carries 1.29 mA. pm_reset now reads 64.9 deg at slow, 65.7 deg at tt and 66.5 deg at fast, settling takes 281 ns at slow, and the power deck reads 788 uW at tt, against 854 uW before (schematic, `signoff sim` of pm_reset, settle and power).
+
+S_trim's junction at vref
+-------------------------
+S_trim's NMOS sat in the summing node's isolated p-well with its body on sum, so at the reset after a full-scale pixel, with sum near 2.2 V, its n+ at vref was forward biased by about 1.7 V. Its body is now at vss, outside the well. That costs leakage at the bus-edge dip, where its source goes to -0.33 V with forward body bias: the switches now lose 1.30 fC at fast against 0.53 fC before (tgate_charge deck). For the same reason S_trim keeps its 0.24/0.8 um size (about 11.8 kOhm), because its leakage at the dip scales with its conductance. A stack of two 1.5/0.8 um devices (4.1 kOhm) lost 3.2 fC at fast. The readout deck reads the full-scale pixel 1.33 mV low at fast, within 4 mV.
+
+S_rst's drain junction in the isolated well
+-------------------------------------------
+With S_trim out of the well, the well still holds S_rst's NMOS and its dummy. During the reset return the charge of Cf and of the bus capacitor flows from sum to out through S_rst, so sum stands above out by the switch's voltage drop. The readout deck reads up to 0.31 V of forward bias on S_rst's drain junction at out, for about 27 ns at each reset after a full-scale pixel (slow corner; 0.30 V at tt). This is well below conduction, and nothing else in the well meets vref. Keeping the junction reverse biased would need the well switched to the lower of sum and out, which we have not built.
+
+Half-step unit was a quarter step
+---------------------------------
+The half-step unit was two unit devices in series into fn, about half a unit. A code step moves one unit from fn to fp, which changes the fold current difference by two units, so that was a quarter of a code step, and the search left between -0.75 and +0.25 of a step. The unit is now one whole unit into fn. The DAC deck reads the half step as 0.25 of a code step before and 0.50 after (dac6_linearity at tt).
+
+Refresh-off operating point from leakage
+----------------------------------------
+With the refresh off, the shifter nodes gcn and gcp have no DC path but the switches' leakage. The operating point of pm_reset converged only through ngspice's transient fallback, and to the leakage balance (gcn 0.88 V, gcp 2.29 V at slow) instead of what the refresh leaves (1.24 V and 1.81 V). The deck now holds both nodes at their refresh-on levels through 1 MH, which is a short at DC and an open at every frequency of the loop probe. The operating point converges directly.

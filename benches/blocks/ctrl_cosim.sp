@@ -1,8 +1,4 @@
 gribuf_ctrl sequencer in d_cosim with Icarus
-.lib cornerMOShv.lib mos_tt
-
-.param vddd=1.2
-.temp 27
 
 vddd vddd 0 {vddd}
 

@@ -1,9 +1,5 @@
 dac6 steps, nonlinearity and supply current over all 64 codes
-.lib cornerMOShv.lib mos_tt
-.include $ROOT/build/xschem/dac6.spice
 
-.param vdd=3.3
-.temp 27
 .param iref=0.8u
 .csparam vdd={vdd}
 
@@ -63,6 +59,7 @@ let dac_inl_lsb = vecmax(abs(inl))
 let dac_unit_na = (ifp[1] - ifp[0])*1e9
 let total_off = vecmax(-i(vdd))
 let fn_off = i(vfn)
+let fold_off = i(vfn) - i(vfp)
 echo "dac_lsb_na = $&dac_lsb_na"
 echo "dac_unit_na = $&dac_unit_na"
 echo "dac_dnl_lsb = $&dac_dnl_lsb"
@@ -74,6 +71,13 @@ dc vcode 0 63 1
 let dac_half_na = mean(i(vfn) - dc1.fn_off)*1e9
 let dac_total_ua = max(dc1.total_off, vecmax(-i(vdd)))*1e6
 echo "dac_half_na = $&dac_half_na"
+
+* half step against a code step, both as the fold current difference. A code moves units from fn
+* to fp and the half unit adds to fn, so a true half step reads +0.5.
+let fold_step = (dc1.fold_off[0] - dc1.fold_off[63])/63
+let fold_half = mean(i(vfn) - i(vfp) - dc1.fold_off)
+let dac_half_ratio = fold_half/fold_step
+echo "dac_half_ratio = $&dac_half_ratio"
 echo "dac_total_ua = $&dac_total_ua"
 
 * each folding node from 0.3 V to 0.6 V, half step still on

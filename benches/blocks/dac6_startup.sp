@@ -1,9 +1,5 @@
 dac6 settling after the reference current starts
-.lib cornerMOShv.lib mos_tt
-.include $ROOT/build/xschem/dac6.spice
 
-.param vdd=3.3
-.temp 27
 .param iref=0.8u
 
 Vdd vdd 0 {vdd}

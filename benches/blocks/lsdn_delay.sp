@@ -1,9 +1,5 @@
 lsdn propagation delay and idle current
-.lib cornerMOShv.lib mos_tt
-.include $ROOT/build/xschem/lsdn.spice
 
-.param vdd=3.3 vddd=1.2
-.temp 27
 .options method=gear reltol=1e-4
 
 * supplies, each with its own source for the idle current

@@ -1,6 +1,5 @@
 gribuf readout waveforms for the datasheet plot: the pixels of the readout deck, written to a file
-.lib cornerMOShv.lib mos_tt
-.param vdd=3.3 vddd=1.2 ramp=100n release=200n
+.param ramp=100n release=200n
 .include $ROOT/benches/chip.inc
 .model gribuf_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gribuf_ctrl.vvp"] delay=100p
 
@@ -12,6 +11,10 @@ vpix pix 0 pwl(0 0
 .control
 save out xdut.xcore.sum sample ready
 tran 2n 26.4u uic
-wrdata $ROOT/build/plots/readout_wave.txt v(out) v(xdut.xcore.sum) v(sample) v(ready)
+wrdata readout_wave.txt v(out) v(xdut.xcore.sum) v(sample) v(ready)
+
+meas tran t_ready when v(ready)=0.6 rise=1
+let ready_us = t_ready * 1e6
+print ready_us
 .endc
 .end

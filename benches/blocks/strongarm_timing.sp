@@ -1,11 +1,5 @@
 strongarm decision time, kickback and idle current
-.lib cornerMOShv.lib mos_tt
-.include $ROOT/build/xschem/strongarm.spice
-.include $ROOT/build/xschem/lsup.spice
-.include $ROOT/build/xschem/lsdn.spice
 
-.param vdd=3.3 vddd=1.2
-.temp 27
 * the shunt keeps a step that lands on the trip point from stalling the timestep
 .options method=gear reltol=1e-4 rshunt=1e12
 

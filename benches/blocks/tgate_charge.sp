@@ -1,11 +1,5 @@
 tgate charge left on sum by S_rst and S_sel, and leakage at the bus edge
-.lib cornerMOShv.lib mos_tt
-* the isolated p-well of S_rst and S_trim is a kit diode device
-.include diodes.lib
-.include $ROOT/build/xschem/tgate.spice
 
-.param vdd=3.3
-.temp 27
 .param cs=0.8p ci=2p cf=2p cl=47p
 .csparam cs={cs} ci={ci} cf={cf}
 .options method=gear reltol=1e-4

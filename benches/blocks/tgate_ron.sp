@@ -1,11 +1,4 @@
 tgate on-resistance of S_rst, S_sel and S_trim
-.lib cornerMOShv.lib mos_tt
-* the isolated p-well of S_rst and S_trim is a kit diode device
-.include diodes.lib
-.include $ROOT/build/xschem/tgate.spice
-
-.param vdd=3.3
-.temp 27
 
 Vdd vdd 0 {vdd}
 

@@ -1,0 +1,17 @@
+loop probe check: the two-pole loop left unbroken, with no probe sources, which must fail
+* T(s) = 1000 / ((1 + s/2pi 1k) (1 + s/2pi 1M)), closed at the amplifier input
+vplus vp 0 0
+eamp n1 0 vp vm 1000
+r1 n1 n2 1meg
+c1 n2 0 159.155p
+ebuf n3 0 n2 0 1
+r2 n3 n4 1k
+c2 n4 0 159.155p
+.param probe_v=1 probe_i=0
+rjoin n4 vm 1m
+.control
+.include $ROOT/benches/loop_probe.ctl
+print pm_deg
+print ugf_hz
+.endc
+.end

@@ -53,11 +53,13 @@ The plot (`make plots`, from benches/blocks/readout_wave.sp at tt, schematic) sh
 Two commands do all set-up on a fresh machine with the tools of this kind installed (ngspice 45, xschem, Icarus Verilog, the ihp-sg13g2 kit under PDK_ROOT):
 
 ```
-make all && scripts/spice benches/readout.sp tt     # reads pixels at the typical corner
-make test                                           # the project's tests
+make all && signoff sim signoff/gribuf.toml readout --corner tt     # reads pixels at the typical corner
+make test                                                          # the project's tests
 ```
 
-The first builds the leaf netlists from the schematics and the logic for d_cosim, then reads a full-scale, a dark and a half-scale pixel after the power-up trim and prints each pixel's error. The second runs the tests of the loop-gain probe, the logic's Icarus bench and the checks of bad input, and ends with a line `tests: N passed, M failed`.
+The first builds the leaf netlists from the schematics and the logic for d_cosim, then reads a full-scale, a dark and a half-scale pixel after the power-up trim and prints each pixel's error. The second runs the tests of the loop-gain probe, the run-time report of CI, the logic's Icarus bench and the checks of bad input, and ends with a line `tests: N passed, M failed`.
+
+Block decks (benches/blocks/) run by hand through benches/blocks.toml, which has the specification's corners and the crossings of its ranges, as in `signoff sim benches/blocks.toml tgate_charge --corner slow` or `make block DECK=benches/blocks/tgate_charge.sp CORNER=slow`. `make crossings` runs the block and loop decks once at each crossing corner and keeps every log under build/crossings.
 
 The project needs `signoff`, the sign-off command of this machine. `signoff run signoff/gribuf.toml` runs every bench at the typical, slow and fast corners and over the mismatch samples, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. This revision ends with SIGNOFF OPEN, because the model, the logic's bench and flow, the layout and the planted faults are not built yet, and signoff/pending lists each of them. CI (`.ci/run`) builds everything, runs `make test`, runs signoff on each configuration in signoff/ and prints signoff/pending.
 
