@@ -1,7 +1,7 @@
-gribuf pm_integrate: loop gain while integrating, through the feedback capacitor
+gribuf pm_integrate: loop gain while integrating, through the feedback capacitor, refresh off
 .lib cornerMOShv.lib mos_tt
 .include $ROOT/spice/leaf_cells.spice
-.param vdd=3.3 probe_v=1 probe_i=0
+.param vdd=3.3 probe_v=1 probe_i=0 rfsh_on=1
 vvdd vdd 0 {vdd}
 ibias vdd ibias 10u
 vref vref 0 0.5
@@ -11,12 +11,29 @@ vsel sel_h 0 {vdd}
 vselb sel_hb 0 0
 vtrim trim_h 0 0
 vtrimb trim_hb 0 {vdd}
-vrfsh rfsh_h 0 {vdd}
-vrfshb rfsh_hb 0 0
+vrfsh rfsh_h 0 {vdd*rfsh_on}
+vrfshb rfsh_hb 0 {vdd*(1-rfsh_on)}
 .include $ROOT/benches/pm_core.inc
-* The integrator has no DC path at its summing node, so a noiseless 10 GOhm resistor gives it one.
+* The integrator has no DC path at its summing node, so a noiseless 100 MOhm resistor gives it one.
 rdc sum out 100meg noisy=0
+
+* The refresh is off while integrating. As in pm_reset, the shifter nodes are held at their
+* refresh-on levels through 1 MH, a short for the operating point and an open for the probe.
+.param gcn_held=0 gcp_held=0
+.if (rfsh_on == 0)
+vheldn heldn 0 {gcn_held}
+lheldn heldn xota.gcn 1meg
+vheldp heldp 0 {gcp_held}
+lheldp heldp xota.gcp 1meg
+.endif
+
 .control
+op
+set gcn_on = "$&v(xota.gcn)"
+set gcp_on = "$&v(xota.gcp)"
+alterparam gcn_held=$gcn_on
+alterparam gcp_held=$gcp_on
+alterparam rfsh_on=0
 .include $ROOT/benches/loop_probe.ctl
 print pm_deg
 .endc

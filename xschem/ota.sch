@@ -49,10 +49,10 @@ C {lab_pin.sym} 1020 0 0 0 {name=l117 lab=vbp}
 C {lab_pin.sym} 1060 -30 0 1 {name=l118 lab=vdd}
 C {lab_pin.sym} 1060 0 0 1 {name=l119 lab=vdd}
 T {3 uA, sets 12 uA in the loop device} 1020 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CNLOOP model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 1 {name=l120 lab=w_n}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CNLOOP model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 1 {name=l120 lab=w_nz}
 C {lab_pin.sym} 1300 30 0 1 {name=l121 lab=vss}
-T {local loop compensation} 1280 45 0 0 0.15 0.15 {}
+T {local loop pole, with RNZERO} 1280 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 0 0 0 {name=MNGAIN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l122 lab=v_n}
 C {lab_pin.sym} 1540 0 0 0 {name=l123 lab=w_n}
@@ -120,10 +120,10 @@ C {lab_pin.sym} 1020 220 0 0 {name=l163 lab=vbp}
 C {lab_pin.sym} 1060 190 0 1 {name=l164 lab=vdd}
 C {lab_pin.sym} 1060 220 0 1 {name=l165 lab=vdd}
 T {3 uA, sets 12 uA in the loop device} 1020 265 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 220 0 0 {name=CPLOOP model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 190 0 1 {name=l166 lab=w_p}
+C {sg13g2_pr/cap_cmim.sym} 1300 220 0 0 {name=CPLOOP model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 190 0 1 {name=l166 lab=w_pz}
 C {lab_pin.sym} 1300 250 0 1 {name=l167 lab=vss}
-T {local loop compensation} 1280 265 0 0 0.15 0.15 {}
+T {local loop pole, with RPZERO} 1280 265 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 220 0 0 {name=MPGAIN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 190 0 1 {name=l168 lab=v_p}
 C {lab_pin.sym} 1540 220 0 0 {name=l169 lab=w_p}
@@ -304,3 +304,15 @@ C {sg13g2_pr/rhigh.sym} 3380 660 0 0 {name=RPRFSH w=0.5u l=10u model=rhigh body=
 C {lab_pin.sym} 3380 630 0 1 {name=l282 lab=rfp}
 C {lab_pin.sym} 3380 690 0 1 {name=l283 lab=vcpr}
 T {30 kOhm, 160 ns with the shifter} 3360 705 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 3120 0 0 0 {name=RNZERO w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3120 -30 0 1 {name=l300 lab=w_n}
+C {lab_pin.sym} 3120 30 0 1 {name=l301 lab=w_nz}
+T {30 kOhm zero: local loop margin, crossover kept near 50 MHz} 3100 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 3120 220 0 0 {name=RPZERO w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3120 190 0 1 {name=l302 lab=w_p}
+C {lab_pin.sym} 3120 250 0 1 {name=l303 lab=w_pz}
+T {30 kOhm zero, as the N cell} 3100 265 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3640 660 0 0 {name=CPFOLD model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 3640 630 0 1 {name=l304 lab=gp}
+C {lab_pin.sym} 3640 690 0 1 {name=l305 lab=vss}
+T {P fold loop below its fp pole, as gn's own load does for the N fold} 3620 705 0 0 0.15 0.15 {}
