@@ -3,7 +3,9 @@ gribuf power: supply power with the pixel clock running, at trim codes 0, 32 and
 .include $ROOT/spice/leaf_cells.spice
 .include $ROOT/spice/gribuf_core.spice
 .param vdd=3.3 vddd=1.2 code=32
-.options method=gear reltol=1e-4
+* One mismatch sample at tt stalled in the isolated well's diode during the supply ramp (timestep
+* too small). A 1 TOhm shunt on every node carries it through and draws well under 1 nA in all.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * supplies from discharged nodes; the bias current is taken from vdd
 vvdd vdd 0 pwl(0 0 100n {vdd})

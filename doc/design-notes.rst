@@ -98,3 +98,19 @@ The half-step unit was two unit devices in series into fn, about half a unit. A 
 Refresh-off operating point from leakage
 ----------------------------------------
 With the refresh off, the shifter nodes gcn and gcp have no DC path but the switches' leakage. The operating point of pm_reset converged only through ngspice's transient fallback, and to the leakage balance (gcn 0.88 V, gcp 2.29 V at slow) instead of what the refresh leaves (1.24 V and 1.81 V). The deck now holds both nodes at their refresh-on levels through 1 MH, which is a short at DC and an open at every frequency of the loop probe. The operating point converges directly.
+
+Local loops with little margin
+------------------------------
+Broken at their high-impedance nodes (local_loops bench), three of the four local loops had little margin on the schematic at tt: the N cell 25 deg and the P cell 18 deg, both crossing near 65 MHz, and the P fold 20 deg at 184 MHz. The N fold had 61 deg, because gn carries the NMOS output device and its shifter. A 2 fC kick into w_p rang at 72 MHz with a damping factor of 0.13.
+
+Each cell's loop crosses where its common source node s_n or s_p, with the wells of two 120 um input devices, adds its pole. Making CNLOOP and CPLOOP four times larger gave 60 deg, but the cell's loop then crossed at 22 MHz, and pm_reset at slow fell from 64.0 to 57.2 deg. The cell doubles the OTA's transconductance only inside its loop's bandwidth, so a slow local loop puts a pole-zero pair under the main crossover. A series rhigh in the compensation branch adds a zero instead. With 45 kOhm and the 5 x 5 um capacitor the cells had 47 and 41 deg, and 100 kOhm lifted the crossover past the s node's pole (12 and 23 deg). We chose 7 x 7 um with 30 kOhm: 72 and 67 deg at tt near 46 MHz, for 2 deg of reset margin.
+
+The P fold's follower loop crosses at gm of the sink over the small gate capacitance on gp, far above the pole of the fold node fp, which carries the input device's drain and the trim DAC. Twice the feed current moved that pole only to 26 deg and costs power on both sides. A 10 x 10 um capacitor from gp to vss brings the crossover to 82 MHz with 55 deg and costs 1 deg of reset margin, while 6 x 6 um gave only 35 deg. The four margins are now 72, 70, 65 and 55 deg at tt and 61, 59, 66 and 52 deg at fast (schematic, `signoff sim` of local_loops), and pm_reset reads 60.7 deg at slow.
+
+Loop probe read the first run of the deck
+-----------------------------------------
+The probe's control lines named the first AC run as ac1, so a deck that probes twice (pm_reset, refresh on and then off) combined the second case with the first case's vectors. pm_reset's refresh-off figure was the refresh-on loop with one run swapped, which is why both read within 0.1 deg. The probe now keeps the name of its own first plot, and a test probes two loops of 51.9 and 84.9 deg in one deck. pm_reset with the refresh off now reads 0.7 to 0.9 deg below refresh on.
+
+Power deck stalled in one mismatch sample
+-----------------------------------------
+Over 30 seeds at tt, the power deck stopped at one seed 35 ns into the supply ramp with a timestep too small in the isolated p-well's diode. A 1 TOhm shunt on every node (`rshunt`) carries that seed through and adds under 1 nA to the supply current. It stays out of the readout and trim decks, where 0.5 pA on the summing node would move a pixel by 0.4 mV.
