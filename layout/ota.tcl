@@ -16,7 +16,8 @@ size MN2       p   120  0.5  10   ;# signal device, shares the array and guard r
 size MNSENSE   n     8  2     4   ;# two fingers beside MNCOPY, so one gate bar joins the mirror
 size MNCOPY    n     2  2     2   ;# quarter copy, between its sense device and MNGAIN
 size MNREF     p     4  4     4   ;# 3 uA reference, outer end of the tail row, gate on vbp
-size CNLOOP    c     5  5     5   ;# loop compensation, outer end of the NMOS row
+size RNZERO    r   0.5 10   0.5   ;# below c1 beyond MNSENSE, inner end on w_n to keep w_n short
+size CNLOOP    c     7  7     7   ;# beyond the supply risers at the half's foot, nothing under it
 size MNGAIN    n     1  1     1   ;# next to the centre line, its gate jumps to MNCOPY's drain
 size MNDIODE   p     2  0.5   2   ;# tail mirror input, one gate bar with the tails
 size MNTAILA   p     4  0.5   4   ;# the four tails are one four-finger device by the centre
@@ -30,7 +31,8 @@ size MP2       p   120  0.5  10   ;# signal device on inn, shares the array with
 size MPSENSE   n     8  2     4   ;# as MNSENSE
 size MPCOPY    n     2  2     2   ;# as MNCOPY
 size MPREF     p     4  4     4   ;# as MNREF
-size CPLOOP    c     5  5     5   ;# as CNLOOP
+size RPZERO    r   0.5 10   0.5   ;# as RNZERO
+size CPLOOP    c     7  7     7   ;# as CNLOOP
 size MPGAIN    n     1  1     1   ;# as MNGAIN
 size MPDIODE   p     2  0.5   2   ;# as MNDIODE
 size MPTAILA   p     4  0.5   4   ;# the four tails are one four-finger device by the centre
@@ -66,6 +68,7 @@ size MPOCAS    p   120  1    12   ;# next to the centre for a short out
 size CPSHIFT   c    60 60    60   ;# level shifter, mirror image of CNSHIFT
 size MPRFSH    p   0.3 0.45 0.3   ;# refresh switch in its own small vdd well
 size RPRFSH    r   0.5 10   0.5   ;# refresh resistor, mirror image of RNRFSH
+size CPFOLD    c    10 10    10   ;# beyond the supply risers level with gp in c4, nothing under it
 
 # Spacings (um)
 
@@ -141,13 +144,13 @@ proc text {name layer x y {port 0}} {
 
 set devices [dict create]
 
-proc generate {name generator params x y} {
+proc generate {name generator params x y {orient 0}} {
     box values 0 0 0 0
     magic::gencell sg13g2::$generator $name {*}$params
     select cell $name
     set def [cellname list self]
     delete
-    getcell $def child 0 0 parent [snap $x]um [snap $y]um
+    getcell $def $orient child 0 0 parent [snap $x]um [snap $y]um
     identify $name
     select clear
 }
@@ -185,6 +188,17 @@ proc fingers {name} {
 }
 
 proc dev {name key} { dict get $::devices $name $key }
+
+# rhigh lying along x, centred on (x, y); returns the x of its contacts, the one towards
+# the centre line first
+proc lying {name side x y} {
+    set s [dict get $::sizes $name]
+    generate $name rhigh [list w [dict get $s w] l [dict get $s l] bar 0 guard 0] $x $y 90
+    set ends [expr {[dict get $s l] / 2.0 + 0.28}]
+    set contacts [list [expr {$x - $side * $ends}] [expr {$x + $side * $ends}]]
+    foreach xc $contacts { pad m2 $xc $y 0.5 }
+    return $contacts
+}
 
 # x of source/drain contact k and of gate k, counted from the left
 proc sdx {name k} {
@@ -521,12 +535,12 @@ set c3top [channel c3 $c3 {
 proc classab {side} {
     global yg1 yg2 yg3 tie1 tie2 well2 pring3 top3 centre gap
     if {$side < 0} {
-        set D MN; set C CN; set s n; set fold fn; set loopgate inn; set signalgate inp
+        set D MN; set C CN; set R RN; set s n; set fold fn; set loopgate inn; set signalgate inp
     } else {
-        set D MP; set C CP; set s p; set fold fp; set loopgate inp; set signalgate inn
+        set D MP; set C CP; set R RP; set s p; set fold fp; set loopgate inp; set signalgate inn
     }
 
-    # r1: gain, copy, sense, loop capacitor
+    # r1: gain, copy, sense, zero resistor
     set d [next ${D}GAIN $side $centre $yg1 down [list vss v_$s] "" c1 c1]
     set d [next ${D}COPY $side $d $yg1 down [list w_$s vss] "" c1 c1]
     set d [next ${D}SENSE $side $d $yg1 down [list vss x_$s vss] "" c1 c1]
@@ -535,9 +549,17 @@ proc classab {side} {
     gatelink ${D}COPY 0 ${D}SENSE [inner ${D}SENSE $side 0 1]
     gatebar ${D}SENSE 0 1
     jumper ${D}SENSE [inner ${D}SENSE $side 0 1] ${D}SENSE 1
-    set loop [expr {$d - $gap + 0.6 + 3.1}]
-    dict set ::caps ${C}LOOP [list [expr {$side * $loop}] [expr {$yg1 + 2.0}] w_$s vss]
-    set r1end [expr {$loop + 3.1}]
+    # The zero resistor lies below c1 with w at its inner end. Its outer end climbs to TopMetal1,
+    # where the strap to the loop capacitor beyond the supply risers passes over nothing.
+    set half [expr {[dict get $::sizes ${R}ZERO l] / 2.0 + 0.61}]
+    set y [expr {$yg1 + 3.0}]
+    lassign [lying ${R}ZERO $side [at $side $d $half] $y] inner outer
+    stub c1 w_$s $inner $y
+    stack $outer $y 2 4
+    topvia $outer $y
+    text w_${s}z m3 $outer $y
+    dict set ::caps ${C}LOOP [list $outer $y]
+    set r1end [expr {$d + 2 * $half}]
 
     # r2: tails, tail diode, reference
     foreach tail {B C D} {
@@ -709,7 +731,7 @@ proc fold_p {} {
 set extent(fn) [fold_n]
 set extent(fp) [fold_p]
 
-# Shifters, loop capacitors and the refresh column
+# Shifters and the refresh column
 #
 # The shifters sit above c5 with nothing drawn under them. Their bottom plates (metal5) reach
 # down through tabs outside the plate, and their top plates (TopMetal1) through a strap to a
@@ -831,22 +853,6 @@ foreach side {-1 1} switch {MNRFSH MPRFSH} res {RNRFSH RPRFSH} node {rfn rfp} \
     }
 }
 
-# Loop capacitors at the outer ends of r1: bottom plate to vss and top plate to w in c1
-dict for {name place} $caps {
-    lassign $place x y top bottom
-    capacitor $name $x $y
-    set half [expr {[dict get $sizes $name w] / 2.0 + 0.6}]
-    set side [expr {$x < 0 ? -1 : 1}]
-    set xb [expr {$x - $side * ($half - 0.5)}]
-    tab $xb [expr {$y + $half - 0.5}] [track c1 vss] 3
-    reach c1 vss $xb
-    set xw [expr {$x + $side * 1.0}]
-    set yw [track c1 $top]
-    strap $x $y $xw $yw
-    via 3 $xw $yw
-    reach c1 $top $xw
-}
-
 # Risers between channels, outside the input arrays and their guard rings
 
 set rowend [tcl::mathfunc::max {*}$extent(n) {*}$extent(p) $extent(fn) $extent(fp)]
@@ -884,6 +890,45 @@ for {set x $x1} {$x <= $x2} {set x [expr {$x + 4.0}]} {
     via 3 [expr {$x + 0.15}] $yhigh
 }
 lappend risers [list shield [expr {($x1 + $x2) / 2.0}] $ylow $yhigh [expr {$x2 - $x1}]]
+
+# Capacitors beyond the supply risers
+#
+# The loop capacitors sit at the foot of each half and CPFOLD on the P side level with gp in c4,
+# with nothing drawn under any of them. Each bottom plate reaches the vss riser through a metal5
+# tab, and each top plate its landing through a straight TopMetal1 strap.
+
+set outside [expr {$xvdd + 1.0}]
+
+# metal5 tab from the vss riser at height y into the bottom plate of a capacitor centred at x
+proc vsstab {x y half} {
+    set side [expr {$x < 0 ? -1 : 1}]
+    set xr [expr {$side * $::xvss}]
+    stack $xr $y 3 5
+    hwire m5 $y $xr [expr {$x - $side * ($half - 0.5)}] 1.0
+}
+
+# loop capacitors, level with the zero resistors' outer ends
+dict for {name landing} $caps {
+    lassign $landing xl y
+    set side [expr {$xl < 0 ? -1 : 1}]
+    set half [expr {[dict get $sizes $name w] / 2.0 + 0.6}]
+    set x [expr {$side * ($outside + $half)}]
+    capacitor $name $x $y
+    hwire m6 $y $xl $x 1.64
+    vsstab $x [track c1 vss] $half
+}
+
+# CPFOLD, its gp landing just inside the vss riser so that the c4 track stays short
+set half [expr {[dict get $sizes CPFOLD w] / 2.0 + 0.6}]
+set x [expr {$outside + $half}]
+set y [track c4 gp]
+capacitor CPFOLD $x $y
+set xl [expr {$xvss - 1.5}]
+topvia $xl $y
+via 3 $xl $y
+reach c4 gp $xl
+hwire m6 $y $xl $x 1.64
+vsstab $x [track c4 vss] $half
 
 # Checks, tracks, labels, GDS
 
