@@ -71,3 +71,49 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Breaks readout
      - The bus return starts no earlier than clock 38, 50 ns after sample rises, and the readout deck uses exactly that time.
      - The readout deck returns the bus at clock 38. The README states the rule.
+
+Review of the built design
+--------------------------
+
+Before the OTA was drawn, the whole buffer as built was reviewed once more by a reviewer who had no part in it and worked by hand from the specification and the design. Its five findings (AS1 to AS5) and the local loops are below, each with the run that now covers it. Figures name the corner and say whether the OTA was the schematic or the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - AS1
+     - At the reset after a full-scale pixel sum rises to about 2.2 V. S_trim's NMOS had its body on sum in the isolated p-well and its other side on vref, so that junction was forward biased by about 1.7 V, and in silicon it is also the emitter of a vertical NPN.
+     - Silicon risk to readout_typical
+     - S_trim's body is at vss, outside the well, which leaves only S_rst and its dummy in it.
+     - The readout deck prints the peak of sum at that reset (2.27 V at tt, extracted) and the largest forward bias of any junction in the well. That is S_rst's own drain junction at out, forward biased by about 0.3 V for some 27 ns while the reset current flows from sum to out through the switch, and it stays listed in signoff/pending. S_trim's leakage at the bus-edge dip rose from 0.53 to 1.30 fC at fast (tgate_charge), so it was not widened.
+   * - AS2
+     - Capacitance from inn to out adds to Cf, and the refresh edges in clock 6 land on the edge that opens S_rst, so their coupling into inn is frozen on every pixel.
+     - Breaks readout_typical once extracted
+     - inn runs between vss tracks under a vss shield. The refresh moved to clock 5, so both of its edges land while S_rst closes the loop.
+     - The ota_coupling bench of signoff/ota.toml reads C(inn, out) from the extracted netlist against 0.2 fF. It reads 0 fF for C(inn, out) and for both refresh lines, out of 56 fF on inn in all. The logic bench checks rfsh in clock 5. The readout rows run on the extracted OTA.
+   * - AS3
+     - The half-step unit was two units in series into fn, a quarter of a code step, so the search left -0.75 to +0.25 of a step.
+     - Breaks offset_trimmed in an unlucky seed
+     - One whole unit into fn, which is half a code step.
+     - The project row half_step holds the DAC deck's half step, as a share of a code step of the same fold current difference, between 0.45 and 0.55 at every corner (0.50 at tt; 0.25 before). Its planted fault restores the two units in series.
+   * - AS4
+     - The shifters put the output cascodes' gate capacitance and the layout's on the mirror nodes, and 150 fF on gcn and gcp took pm_reset at slow from 58.3 to 55.8 deg.
+     - Breaks pm_reset at slow once extracted
+     - Output mirror ratio 6 instead of 7, output cascodes of 72 um and 120 um instead of 120 um and 200 um, and nothing drawn under the shifters.
+     - pm_reset at slow read 64.9 deg on the schematic after the fix, then 60.7 deg with the local loops compensated, and 60.2 deg with the OTA extracted. ota_pm_unity reads 64.7 deg at slow on the extracted OTA.
+   * - AS5
+     - A full-scale pixel at fast process, 3.0 V and 85 C, where the PMOS output device and its cascode share 0.5 V.
+     - Risk to readout at that crossing
+     - None needed.
+     - One readout run at that crossing reads 1.65 mV on the full-scale pixel (schematic, in the corners record), against 4 mV.
+   * - Local loops
+     - Each class AB cell holds its loop device through a loop of its own, and each fold sink closes a follower loop. Broken at their high-impedance nodes, three of them had 18 to 25 deg at tt on the schematic, and a kick into w_p rang at 72 MHz.
+     - Ringing at every corner, and a risk of oscillation over process and layout
+     - A 30 kOhm zero and 7 x 7 um in each cell's compensation, and 10 x 10 um on gp.
+     - The local_loops bench breaks each loop in a copy of the OTA as simulated, at reset with the refresh on and off and while integrating. Its rows hold each to 45 deg at every corner (56.3 deg worst, the P fold at slow, extracted).
+
+We hold every local loop to 45 deg. A local loop closes as a pole pair near its crossover, and at 45 deg that pair has a damping factor of about 0.42. It then peaks by 2.4 dB, and its ringing falls to 0.05% within 7.6/(0.42 x 2 pi f_c), which is 50 to 65 ns for the cells and the N fold, which cross at 45 to 60 MHz, and about 36 ns for the P fold near 80 MHz. That is well inside the main loop's own linear settling to the same accuracy, about 155 ns for its 8 MHz crossover, so a local loop at 45 deg adds no tail that the settling row could see. Below 30 deg the damping factor falls under 0.3, the ringing outlasts the main loop's settling, and the peak of about 6 dB at 60 MHz comes within some 15 dB of the main loop's unity gain.
