@@ -8,6 +8,8 @@
 * Every node starts discharged and the supplies ramp up, because the logic begins with all switches open
 * and the summing node then has no DC path for an operating point.
 .options method=gear reltol=1e-4
+* KLU runs these decks about a tenth faster than the sparse solver, to the same figures.
+.options klu
 
 * supplies, bias current and reference
 vvdd vdd 0 pwl(0 0 {ramp} {vdd})

@@ -89,7 +89,7 @@ S_trim's NMOS sat in the summing node's isolated p-well with its body on sum, so
 
 S_rst's drain junction in the isolated well
 -------------------------------------------
-With S_trim out of the well, the well still holds S_rst's NMOS and its dummy. During the reset return the charge of Cf and of the bus capacitor flows from sum to out through S_rst, so sum stands above out by the switch's voltage drop. The readout deck reads up to 0.31 V of forward bias on S_rst's drain junction at out, for about 27 ns at each reset after a full-scale pixel (slow corner; 0.30 V at tt). This is well below conduction, and nothing else in the well meets vref. Keeping the junction reverse biased would need the well switched to the lower of sum and out, which we have not built.
+With S_trim out of the well, the well still holds S_rst's NMOS and its dummy. During the reset return the charge of Cf and of the bus capacitor flows from sum to out through S_rst, so sum stands above out by the switch's voltage drop. The readout deck read up to 0.31 V of forward bias on S_rst's drain junction at out, for about 27 ns at each reset after a full-scale pixel (slow corner, schematic, before the local loops were compensated), and reads 0.27 V at slow with the OTA extracted. This is well below conduction, and nothing else in the well meets vref. Keeping the junction reverse biased would need the well switched to the lower of sum and out, which we have not built.
 
 Half-step unit was a quarter step
 ---------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases by hand. A second review of the plan added two cases (R1 and R2). The table keeps each finding with the run that now covers it. Figures are from the schematic at tt unless named.
+The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases by hand. A second review of the plan added two cases (R1 and R2). The table keeps each finding with the run that now covers it. Figures are from the sign-off run of the last clean-clone CI run, with the OTA extracted from its layout and the other blocks on their schematics, at tt unless named.
 
 .. list-table::
    :header-rows: 1
@@ -14,13 +14,13 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - DR1
      - A dark pixel after a full-scale one. Reset must return about 98 pC, so at 0.5 mA the refresh starts unsettled and the next pixel inherits the residue.
      - Breaks readout at slow
-     - Class AB output for about 1 mA each way, refresh in clock 6 only.
-     - The settle deck prints the reset return time (180 ns at tt, 160 ns at slow, 170 ns at fast). The readout deck reads a dark pixel after the full-scale one (0.23 mV at tt, 0.26 mV at fast).
+     - Class AB output for about 1 mA each way, refresh in one clock only (clock 5 since AS2).
+     - The settle deck prints the reset return time (188 ns at tt, 191 ns at slow, 199 ns at fast), which ends before the refresh starts 250 ns into reset. The readout deck reads a dark pixel after the full-scale one (0.40 mV at tt, 0.56 mV at slow, 0.15 mV at fast).
    * - DR2
      - The refresh loads the driver gate near the loop's crossover and costs reset phase margin.
      - Breaks pm_reset
      - Refresh through 30 kOhm of rhigh, about 160 ns with the 5.4 pF shifters. Two refresh-only periods at power-up.
-     - pm_reset prints both cases and reports the worse (58.3 deg at slow, refresh on and off within 0.1 deg). The startup deck starts from discharged nodes with a 1 us supply ramp (1.84 mV worst pixel).
+     - pm_reset prints both cases and reports the worse (60.2 deg at slow, with the refresh off 0.8 to 1.0 deg below the refresh on). The startup deck starts from discharged nodes with a 1 us supply ramp (1.58 mV worst pixel, at fast).
    * - DR3
      - Six MSB-first decisions truncate, leaving up to a whole step.
      - Breaks offset_trimmed
@@ -35,7 +35,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - S_sel opens on the virtual ground with no dummy, leaving about 1 mV on a dark pixel.
      - Breaks readout_typical
      - Dummies on the sum side of S_rst and S_sel, sized from the simulated charge split.
-     - The dummies were resized in the core with the level shifters' edges, leaving under 0.01 mV on a dark pixel at tt. The readout deck reads dark pixels (0.28 mV worst at tt, after trim).
+     - The dummies were resized in the core with the level shifters' edges, leaving under 0.01 mV on a dark pixel at tt. The readout deck reads dark pixels after trim (0.40 mV at tt, 0.56 mV worst at slow).
    * - DR6
      - A bus edge during a trim step drives S_sel's junction forward.
      - Breaks trim and readout
@@ -45,27 +45,27 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - A DAC with a fixed current moves the OTA's bias with the code.
      - Breaks power_stretch
      - Each bit steers its units between the folding nodes.
-     - The power deck runs codes 0, 32 and 63 (854, 843 and 853 uW at tt). power_stretch (600 uW) is still missed.
+     - The power deck runs codes 0, 32 and 63 (790, 781 and 791 uW at tt). power_stretch (600 uW) is still missed.
    * - DR8
      - The OTA's noise on the summing node is frozen at reset and was missing from the budget.
      - Breaks noise
      - A second .noise run in the reset configuration, added in quadrature.
-     - The noise deck prints each term (103, 120 and 77 uV at tt and 85 C, 175 uV in all).
+     - The noise deck prints each term (97, 106 and 77 uV at tt and 85 C, 163 uV in all).
    * - DR9
      - At the bus edge the summing node dips to about -0.33 V and the off switches leak.
      - Risk to readout at fast
-     - The bodies of S_rst, its dummy and S_trim sit on sum in an isolated p-well, and S_trim is weak.
-     - benches/blocks/tgate_charge.sp gives 0.53 fC at fast against the plan's 0.4 fC, so this is still open. The readout deck at fast reads 1.85 mV worst, within its 4 mV.
+     - The bodies of S_rst and its dummy sit on sum in an isolated p-well, and S_trim is weak. S_trim's body moved to vss for AS1.
+     - benches/blocks/tgate_charge.sp gives 1.30 fC at fast (schematic) against the plan's 0.4 fC, so this is still open and listed. The readout deck at fast reads 1.58 mV worst, within its 4 mV.
    * - DR10
      - Sixty trim runs and a fault on the trim row would push CI past 30 minutes.
      - Risk to CI time
      - The trim deck runs the 18 us power-up only, and no fault aims at the trim row.
-     - .ci/run prints its run time, 1224 s on 8 cores in a clean clone.
+     - .ci/run prints its run time and each bench's (1700 s on 8 cores in a clean clone, of which the 60 trim runs took 10309 s of run time).
    * - R1
      - A PMOS signal device feeding a fixed fold sink subtracts, so the output mirror gets at most the sink current and the peak output current falls to about 128 uA.
      - Breaks reset return
      - Each fold sink's gate is driven from its fold cascode's drain, which is fed by a constant current, so the sink takes all the signal current and is the output mirror's input. The extra mirror is in the P path.
-     - The project rows peak_current_up and peak_current_down hold the settle deck's peak load current to 1 mA at every corner (1.26 mA up and 4.87 mA down at slow, the worst).
+     - The project rows peak_current_up and peak_current_down hold the settle deck's peak load current to 1 mA at every corner (1.28 mA up and 3.32 mA down at slow, the worst).
    * - R2
      - A bus return on the clock edge that opens S_sel corrupts the held pixel, and a bench that returns at clock 38 still passes.
      - Breaks readout
@@ -89,7 +89,7 @@ Before the OTA was drawn, the whole buffer as built was reviewed once more by a 
      - At the reset after a full-scale pixel sum rises to about 2.2 V. S_trim's NMOS had its body on sum in the isolated p-well and its other side on vref, so that junction was forward biased by about 1.7 V, and in silicon it is also the emitter of a vertical NPN.
      - Silicon risk to readout_typical
      - S_trim's body is at vss, outside the well, which leaves only S_rst and its dummy in it.
-     - The readout deck prints the peak of sum at that reset (2.27 V at tt, extracted) and the largest forward bias of any junction in the well. That is S_rst's own drain junction at out, forward biased by about 0.3 V for some 27 ns while the reset current flows from sum to out through the switch, and it stays listed in signoff/pending. S_trim's leakage at the bus-edge dip rose from 0.53 to 1.30 fC at fast (tgate_charge), so it was not widened.
+     - The readout deck prints the peak of sum at that reset (2.27 V at tt, extracted) and the largest forward bias of any junction in the well. That is S_rst's own drain junction at out, forward biased by up to 0.27 V (slow) for some 27 ns while the reset current flows from sum to out through the switch, and it stays listed in signoff/pending. S_trim's leakage at the bus-edge dip rose from 0.53 to 1.30 fC at fast (tgate_charge), so it was not widened.
    * - AS2
      - Capacitance from inn to out adds to Cf, and the refresh edges in clock 6 land on the edge that opens S_rst, so their coupling into inn is frozen on every pixel.
      - Breaks readout_typical once extracted

@@ -19,30 +19,37 @@ gribuf is the analog video output of an infrared line-sensor readout chip on IHP
 
 ## Results
 
-Every figure below is from the schematic (leaf cells netlisted from xschem, with estimated wire loads), from one `signoff run signoff/gribuf.toml` of this revision at the typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 0 C) and fast (ff, 3.6 V, 85 C) corners. Where a row is held at every corner the worst corner is named. The run time is one run of the deck at tt during that sign-off run, with 8 decks running at once on 8 cores. Nothing is drawn or extracted yet.
+Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. The schematic column is one `signoff sim signoff/gribuf.toml` of every bench with `--schematic`, in which every block is its xschem netlist. The extracted column is the sign-off run of the last clean-clone CI run of this revision (1700 s for the whole of `.ci/run` on 8 cores), in which the OTA is its drawn layout, extracted by signoff with capacitance only, and the other blocks are their schematics. The OTA's schematic carries no wire loads of its own, and the core's estimates on sum, bus and out stand for the wiring between blocks, which is not drawn. The run time is the longest run of the deck in that CI run, with 8 decks at once on 8 cores.
 
-| Row | Limit | Figure | Deck | Run time |
-| --- | --- | --- | --- | --- |
-| readout_typical | 2 mV | 1.14 mV | benches/readout.sp | 230 s |
-| readout, every corner | 4 mV | 1.85 mV (fast) | benches/readout.sp | |
-| startup, every corner | 5 mV | 1.84 mV (fast) | benches/startup.sp | 187 s |
-| settling | 1500 ns | 258 ns (fast) | benches/settle.sp | 54 s |
-| settling_stretch | 1000 ns | 258 ns (fast) | benches/settle.sp | |
-| reset return to 0.5 mV (plan budget 300 ns) | | 180 ns (tt) | benches/settle.sp | |
-| peak_current_up and peak_current_down (project rows) | 1 mA | 1.26 mA up (slow), 4.87 mA down (slow) | benches/settle.sp | |
-| pm_reset, refresh on and off | 55 deg | 58.3 deg (slow) | benches/pm_reset.sp | 11 s |
-| pm_integrate | 55 deg | 80.7 deg (tt) | benches/pm_integrate.sp | 3 s |
-| offset_trimmed, 30 seeds at tt and slow | 1 mV | 0.42 mV (slow) | benches/trim.sp | 130 s a seed |
-| trim_in_range, 30 seeds at tt and slow | 1 LSB | 18 LSB (tt) | benches/trim.sp | |
-| offset_untrimmed (stretch), 30 seeds at tt and slow | 20 mV | 5.93 mV (tt) | benches/trim.sp | |
-| comparator offset, 30 seeds at tt and slow | 15 mV | 9.87 mV (tt) | benches/comparator.sp | 13 s a seed |
-| noise, tt at 85 C (estimate) | 200 uV | 175 uV | benches/noise.sp | 3 s |
-| power, codes 0, 32 and 63 | 1000 uW | 854 uW | benches/power.sp | 111 s |
-| power_stretch | 600 uW | 854 uW (not met) | benches/power.sp | |
-| inl, model_agreement | 0.05 %, 2 mV | not built | | |
-| logic bench, reset test, flow and slack | | not built | | |
+| Row | Limit | Schematic | Extracted OTA | Deck | Run time |
+| --- | --- | --- | --- | --- | --- |
+| readout_typical | 2 mV | 1.01 mV | 1.06 mV | benches/readout.sp | 273 s |
+| readout, every corner | 4 mV | 1.23 mV (fast) | 1.58 mV (fast) | benches/readout.sp | |
+| startup, every corner | 5 mV | 1.23 mV (fast) | 1.58 mV (fast) | benches/startup.sp | 234 s |
+| settling | 1500 ns | 293 ns (fast) | 282 ns (fast) | benches/settle.sp | 76 s |
+| settling_stretch | 1000 ns | 293 ns (fast) | 282 ns (fast) | benches/settle.sp | |
+| reset_return (plan budget, stretch) | 300 ns | 198 ns (fast) | 199 ns (fast) | benches/settle.sp | |
+| peak_current_up (project row) | 1 mA | 1.25 mA (slow) | 1.28 mA (slow) | benches/settle.sp | |
+| peak_current_down (project row) | 1 mA | 3.46 mA (slow) | 3.32 mA (slow) | benches/settle.sp | |
+| pm_reset, refresh on and off | 55 deg | 60.7 deg (slow) | 60.2 deg (slow) | benches/pm_reset.sp | 10 s |
+| pm_integrate | 55 deg | 81.7 deg (tt) | 81.4 deg (tt) | benches/pm_integrate.sp | 11 s |
+| ota_pm_unity, OTA alone (signoff/ota.toml) | 55 deg | 65.2 deg (slow) | 64.7 deg (slow) | benches/ota_loop.sp | 3 s |
+| pm_ncell, pm_pcell, pm_nfold, pm_pfold (project rows) | 45 deg | 60.9, 59.0, 63.4, 51.5 deg | 66.7, 64.5, 65.6, 56.3 deg | benches/local_loops.py | 59 s |
+| offset_trimmed, 30 seeds at tt and slow | 1 mV | 0.29 mV (slow) | 0.45 mV (tt) | benches/trim.sp | 224 s a seed |
+| trim_in_range, 30 seeds at tt and slow | 1 LSB | 17 LSB (tt) | 18 LSB (slow) | benches/trim.sp | |
+| offset_untrimmed (stretch), 30 seeds at tt and slow | 20 mV | 6.29 mV (tt) | 5.98 mV (tt) | benches/trim.sp | |
+| comparator_offset (project row), 30 seeds at tt and slow | 15 mV | 9.87 mV (tt) | 9.87 mV (tt) | benches/comparator.sp | 13 s a seed |
+| half_step (project row) | 0.45 to 0.55 | 0.50 | 0.50 | benches/blocks/dac6_linearity.sp | 2 s |
+| c_inn_out (signoff/ota.toml) | 0.2 fF | no wiring | 0 fF | benches/ota_coupling.py | 1 s |
+| noise, tt at 85 C (estimate) | 200 uV | 166 uV | 163 uV | benches/noise.sp | 4 s |
+| power, codes 0, 32 and 63 | 1000 uW | 788 uW | 791 uW | benches/power.sp | 136 s |
+| power_stretch | 600 uW | 788 uW (not met) | 791 uW (not met) | benches/power.sp | |
+| inl, model_agreement | 0.05 %, 2 mV | not built | not built | | |
+| logic bench, reset test, flow and slack | | not built | not built | | |
 
-The noise figure is the integrating .noise (103 uV), the OTA noise frozen at reset (120 uV) and the reset kT/C (77 uV) added in quadrature. It is an estimate, because ngspice has no periodic noise analysis. The whole of .ci/run took 1224 s on 8 cores in a clean clone.
+The noise figure is the integrating .noise (97 uV), the OTA noise frozen at reset (106 uV) and the reset kT/C (77 uV) added in quadrature, on the extracted OTA. It is an estimate, because ngspice has no periodic noise analysis. The drawn OTA passes DRC and LVS in signoff/ota.toml, takes 19024 um2 and adds 664 fF of wiring capacitance. The corner crossings and the spread over mismatch are recorded in doc/corners.rst.
+
+![OTA layout](doc/plots/ota_layout.png)
 
 ![Readout at tt](doc/plots/readout.png)
 
@@ -59,9 +66,9 @@ make test                                                          # the project
 
 The first builds the leaf netlists from the schematics and the logic for d_cosim, then reads a full-scale, a dark and a half-scale pixel after the power-up trim and prints each pixel's error. The second runs the tests of the loop-gain probe, the run-time report of CI, the logic's Icarus bench and the checks of bad input, and ends with a line `tests: N passed, M failed`.
 
-Block decks (benches/blocks/) run by hand through benches/blocks.toml, which has the specification's corners and the crossings of its ranges, as in `signoff sim benches/blocks.toml tgate_charge --corner slow` or `make block DECK=benches/blocks/tgate_charge.sp CORNER=slow`. `make crossings` runs the block and loop decks once at each crossing corner and keeps every log under build/crossings.
+Block decks (benches/blocks/) run by hand through benches/blocks.toml, which has the specification's corners and the crossings of its ranges, as in `signoff sim benches/blocks.toml tgate_charge --corner slow` or `make block DECK=benches/blocks/tgate_charge.sp CORNER=slow`. `make crossings` runs the block and loop decks once at each crossing corner and keeps every log under build/crossings. `make mismatch` runs the settle and power decks over 30 seeds at tt and slow with the drawn OTA, and `make layout` draws the OTA into build/layout/ota.gds.
 
-The project needs `signoff`, the sign-off command of this machine. `signoff run signoff/gribuf.toml` runs every bench at the typical, slow and fast corners and over the mismatch samples, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. This revision ends with SIGNOFF OPEN, because the model, the logic's bench and flow, the layout and the planted faults are not built yet, and signoff/pending lists each of them. CI (`.ci/run`) builds everything, runs `make test`, runs signoff on each configuration in signoff/ and prints signoff/pending.
+The project needs `signoff`, the sign-off command of this machine. `signoff run signoff/gribuf.toml` runs every bench at the typical, slow and fast corners and over the mismatch samples, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. signoff/ota.toml signs off the drawn OTA alone (DRC, LVS, extraction and its loop at unity feedback) and ends with SIGNOFF PASS. signoff/gribuf.toml ends with SIGNOFF OPEN, because the model, the logic's bench and flow, and two of the four planted faults are not built yet, and signoff/pending lists each of them with every other item that is not met. CI (`.ci/run`) builds everything, runs `make test`, runs signoff on each configuration in signoff/, prints the run time of each bench from its run folders, and prints signoff/pending.
 
 ## Ports
 
@@ -89,7 +96,8 @@ The bus must be held at its dark level while ready is low, because an edge on a 
 | xschem/ | leaf cells: ota, bias, tgate, dac6, strongarm, lsup, lsdn |
 | spice/ | gribuf_core.spice and the top gribuf.spice, written by hand |
 | rtl/, tb/ | the sequencer and trim search, and its Icarus bench |
-| benches/ | signoff decks, and block decks under benches/blocks/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
-| tests/ | tests and their cases |
+| benches/ | signoff decks and command benches, block decks under benches/blocks/, and the configurations for hand runs (blocks.toml with the crossing corners, mismatch.toml) |
+| layout/ | the OTA's layout, drawn by a Magic Tcl script from the kit's device generators |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | datasheet, design review, design notes, corners record, plots |
+| tests/ | tests, their cases and the planted faults |
