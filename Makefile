@@ -11,7 +11,7 @@ BLOCKS   := benches/blocks.toml
 
 # the corner crossings, each bench once at each corner
 CROSSING_CORNERS ?= slow_hot_low fast_hot_low fast_cold_high ss_passives_bcs ff_passives_wcs
-CROSSING_BENCHES ?= pm_reset pm_integrate settle tgate_charge dac6_linearity dac6_startup comparator lsup_delay lsdn_delay
+CROSSING_BENCHES ?= pm_reset pm_integrate settle local_loops tgate_charge dac6_linearity dac6_startup comparator lsup_delay lsdn_delay
 
 .PHONY: all kit netlists rtl check-rtl block crossings mismatch test plots clean
 

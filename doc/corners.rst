@@ -46,7 +46,7 @@ The specification's corners are tt (3.3 V, 27 C), slow (ss with res, cap and hbt
 Crossings on the schematic
 --------------------------
 
-Every figure below is from the schematic (leaf netlists from xschem, estimated wire loads), one run a bench and corner through `signoff sim benches/blocks.toml BENCH --corner slow_hot_low,fast_hot_low,fast_cold_high,ss_passives_bcs,ff_passives_wcs`, with the OTA of 6x output mirror and S_trim's body at vss. The comparator ran without mismatch, so its figure is its systematic offset.
+Every figure below is from the schematic (leaf netlists from xschem, estimated wire loads), one run a bench and corner through `signoff sim benches/blocks.toml BENCH --corner slow_hot_low,fast_hot_low,fast_cold_high,ss_passives_bcs,ff_passives_wcs`, which is what `make crossings` runs. The OTA's loop decks (pm_reset, pm_integrate, settle, local_loops) ran on the final OTA, with its local loops compensated. The switch, DAC, comparator and shifter decks ran once the switches had S_trim's body at vss and the DAC its whole half-step unit, and those blocks have not changed since. The comparator ran without mismatch, so its figure is its systematic offset.
 
 .. list-table::
    :header-rows: 1
@@ -58,41 +58,47 @@ Every figure below is from the schematic (leaf netlists from xschem, estimated w
      - ss_passives_bcs
      - ff_passives_wcs
    * - pm_reset, deg (55 at least)
-     - 64.4
-     - 65.6
-     - 66.7
-     - 66.1
-     - 65.5
+     - 60.0
+     - 61.5
+     - 62.6
+     - 62.0
+     - 61.1
    * - pm_integrate, deg (55 at least)
-     - 84.2
-     - 83.8
-     - 83.4
-     - 83.8
-     - 83.6
+     - 81.9
+     - 81.9
+     - 81.6
+     - 81.9
+     - 81.4
+   * - local loops, N cell, P cell, N fold, P fold, deg (45 at least)
+     - 76.8, 76.0, 65.7, 55.5
+     - 61.0, 59.3, 66.4, 51.4
+     - 63.1, 60.7, 64.2, 54.3
+     - 63.8, 61.8, 64.6, 53.5
+     - 77.8, 76.0, 64.6, 55.2
    * - settle, settling time, ns (1500 at most)
-     - 336
-     - 320
-     - 259
-     - 293
-     - 273
+     - 317
+     - 305
+     - 246
+     - 281
+     - 255
    * - settle, reset return to 0.5 mV, ns
-     - 217
-     - 177
-     - 141
-     - 154
-     - 164
+     - 233
+     - 206
+     - 165
+     - 187
+     - 189
    * - settle, peak current up, mA (1 at least)
-     - 1.15
-     - 1.33
-     - 1.64
+     - 1.14
      - 1.32
      - 1.52
+     - 1.28
+     - 1.42
    * - settle, peak current down, mA (1 at least)
-     - 3.62
-     - 4.37
-     - 5.62
-     - 4.54
-     - 4.82
+     - 2.95
+     - 3.52
+     - 4.32
+     - 3.66
+     - 3.73
    * - tgate_charge, leakage at the bus-edge dip, fC
      - 0.14
      - 1.29
@@ -130,6 +136,6 @@ Every figure below is from the schematic (leaf netlists from xschem, estimated w
      - 0.71, 0.23
      - 0.55, 0.17
 
-Every block works at every crossing and meets every row that its bench carries. Two figures are worth a note. The reset return at slow_hot_low takes 217 ns, which still ends before the refresh starts in clock 5, 250 ns into reset. The switches lose 1.29 fC at fast_hot_low during the bus-edge dip, against the plan's 0.4 fC. That is the leakage of S_trim, whose body is at vss (see the design notes), and it reaches the output as about 0.65 mV on a full-scale pixel, which is why it stays in signoff/pending.
+Every block works at every crossing and meets every row that its bench carries. Two figures are worth a note. The reset return at slow_hot_low takes 233 ns, which still ends before the refresh starts in clock 5, 250 ns into reset, but with only 17 ns to spare. The switches lose 1.29 fC at fast_hot_low during the bus-edge dip, against the plan's 0.4 fC. That is the leakage of S_trim, whose body is at vss (see the design notes), and it reaches the output as about 0.65 mV on a full-scale pixel, which is why it stays in signoff/pending.
 
-The whole buffer was also read at fast process, 3.0 V and 85 C, where the PMOS output device and its cascode share 0.5 V at full scale (`signoff sim signoff/gribuf.toml readout --corner fast --at vdd=3.0 --at temp=85`, schematic). The full-scale pixel reads 1.65 mV low, the dark pixels 0.43 mV high, within the 4 mV of the readout row.
+The whole buffer was also read at fast process, 3.0 V and 85 C, where the PMOS output device and its cascode share 0.5 V at full scale (`signoff sim signoff/gribuf.toml readout --corner fast --at vdd=3.0 --at temp=85`, schematic, before the local loops were compensated). The full-scale pixel reads 1.65 mV low, the dark pixels 0.43 mV high, within the 4 mV of the readout row.

@@ -49,11 +49,13 @@ Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hb
 
 The noise figure is the integrating .noise (97 uV), the OTA noise frozen at reset (106 uV) and the reset kT/C (77 uV) added in quadrature, on the extracted OTA. It is an estimate, because ngspice has no periodic noise analysis. The drawn OTA passes DRC and LVS in signoff/ota.toml, takes 19024 um2 and adds 664 fF of wiring capacitance. The corner crossings and the spread over mismatch are recorded in doc/corners.rst.
 
-![OTA layout](doc/plots/ota_layout.png)
-
 ![Readout at tt](doc/plots/readout.png)
 
-The plot (`make plots`, from benches/blocks/readout_wave.sp at tt, schematic) shows the full-scale, dark, half-scale and dark pixels of the readout deck after ready rises. At each reset the output undershoots to about 0.07 V for some 50 ns while the class AB stage pulls the 47 pF down, and at each bus edge the summing node dips to about -0.25 V.
+The plot (`make plots`, from benches/blocks/readout_wave.sp at tt, schematic) shows the full-scale, dark, half-scale and dark pixels of the readout deck after ready rises. At the reset after the full-scale pixel the output undershoots to 0.15 V, below 0.3 V for some 28 ns, while the class AB stage pulls the 47 pF down, and at the full-scale bus edge the summing node dips to -0.28 V.
+
+![OTA layout](doc/plots/ota_layout.png)
+
+The layout plot (`make plots`, from build/layout/ota.gds) shows the drawn OTA: the two level-shifter capacitors at the top, the class AB cells and output devices below them, and the compensation capacitors outside the supply risers.
 
 ## Use
 
