@@ -139,3 +139,32 @@ Every figure below is from the schematic (leaf netlists from xschem, estimated w
 Every block works at every crossing and meets every row that its bench carries. Two figures are worth a note. The reset return at slow_hot_low takes 233 ns, which still ends before the refresh starts in clock 5, 250 ns into reset, but with only 17 ns to spare. The switches lose 1.29 fC at fast_hot_low during the bus-edge dip, against the plan's 0.4 fC. That is the leakage of S_trim, whose body is at vss (see the design notes), and it reaches the output as about 0.65 mV on a full-scale pixel, which is why it stays in signoff/pending.
 
 The whole buffer was also read at fast process, 3.0 V and 85 C, where the PMOS output device and its cascode share 0.5 V at full scale (`signoff sim signoff/gribuf.toml readout --corner fast --at vdd=3.0 --at temp=85`, schematic, before the local loops were compensated). The full-scale pixel reads 1.65 mV low, the dark pixels 0.43 mV high, within the 4 mV of the readout row.
+
+Class AB stage over mismatch
+----------------------------
+
+The original buffer lost output current in some units to mismatch, so we ran the settle and power decks over the same 30 fixed seeds at tt and at slow, with the drawn OTA extracted (`make mismatch`, which is `signoff sim benches/mismatch.toml settle power --samples 30`). Its rows hold every seed to the peak current rows (1 mA each way), to a reset return before the refresh starts 250 ns into reset, and to the power row (1000 uW).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, least to greatest (sigma)
+     - slow, least to greatest (sigma)
+   * - peak current up, mA
+     - 1.34 to 1.42 (0.018)
+     - 1.24 to 1.31 (0.018)
+   * - peak current down, mA
+     - 3.48 to 3.58 (0.027)
+     - 3.29 to 3.38 (0.024)
+   * - reset return to 0.5 mV, ns
+     - 184 to 192 (2.0)
+     - 187 to 195 (2.1)
+   * - settling to 0.05%, ns
+     - 247 to 268 (4.9)
+     - 245 to 264 (4.7)
+   * - power, worst of codes 0, 32 and 63, uW
+     - 770 to 837 (15.4)
+     - 697 to 759 (14.3)
+
+Every seed meets every row. The peak currents move by under 3% from seed to seed, because each output device is driven by its fold sink as a mirror input and no fixed current stands between them. The power moves more, by up to 46 uW above the nominal 791 uW at tt (seed 28), because the output branch carries six times any mismatch of the fold currents. At the first attempt one power seed at tt stopped in the supply ramp with a timestep too small, which the design notes record with its fix.

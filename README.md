@@ -55,7 +55,7 @@ The plot (`make plots`, from benches/blocks/readout_wave.sp at tt, schematic) sh
 
 ![OTA layout](doc/plots/ota_layout.png)
 
-The layout plot (`make plots`, from build/layout/ota.gds) shows the drawn OTA: the two level-shifter capacitors at the top, the class AB cells and output devices below them, and the compensation capacitors outside the supply risers.
+The layout plot (`make plots`, from build/layout/ota.gds, drawn with the klayout module of $PYTHON_EXE; the readout plot needs matplotlib) shows the drawn OTA: the two level-shifter capacitors at the top, the class AB cells and output devices below them, and the compensation capacitors outside the supply risers.
 
 ## Use
 
