@@ -19,30 +19,30 @@ gribuf is the analog video output of an infrared line-sensor readout chip on IHP
 
 ## Results
 
-Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. The schematic column is one `signoff sim signoff/gribuf.toml` of every bench with `--schematic`, in which every block is its xschem netlist. The extracted column is the sign-off run of the last clean-clone CI run of this revision (1700 s for the whole of `.ci/run` on 8 cores), in which the OTA is its drawn layout, extracted by signoff with capacitance only, and the other blocks are their schematics. The OTA's schematic carries no wire loads of its own, and the core's estimates on sum, bus and out stand for the wiring between blocks, which is not drawn. The run time is the longest run of the deck in that CI run, with 8 decks at once on 8 cores.
+Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. The schematic column is one `signoff sim signoff/gribuf.toml` of every bench with `--schematic`, in which every block is its xschem netlist. The extracted column is the sign-off run of the last clean-clone CI run of this revision (1585 s for the whole of `.ci/run` on 8 cores), in which the OTA is its drawn layout, extracted by signoff with capacitance only, and the other blocks are their schematics. The OTA's schematic carries no wire loads of its own, and the core's estimates on sum, bus and out stand for the wiring between blocks, which is not drawn. The run time is the longest run of the deck in that CI run, with 8 decks at once on 8 cores.
 
 | Row | Limit | Schematic | Extracted OTA | Deck | Run time |
 | --- | --- | --- | --- | --- | --- |
-| readout_typical | 2 mV | 1.01 mV | 1.06 mV | benches/readout.sp | 273 s |
+| readout_typical | 2 mV | 1.01 mV | 1.06 mV | benches/readout.sp | 271 s |
 | readout, every corner | 4 mV | 1.23 mV (fast) | 1.58 mV (fast) | benches/readout.sp | |
-| startup, every corner | 5 mV | 1.23 mV (fast) | 1.58 mV (fast) | benches/startup.sp | 234 s |
+| startup, every corner | 5 mV | 1.23 mV (fast) | 1.58 mV (fast) | benches/startup.sp | 230 s |
 | settling | 1500 ns | 293 ns (fast) | 282 ns (fast) | benches/settle.sp | 76 s |
 | settling_stretch | 1000 ns | 293 ns (fast) | 282 ns (fast) | benches/settle.sp | |
 | reset_return (plan budget, stretch) | 300 ns | 198 ns (fast) | 199 ns (fast) | benches/settle.sp | |
 | peak_current_up (project row) | 1 mA | 1.25 mA (slow) | 1.28 mA (slow) | benches/settle.sp | |
 | peak_current_down (project row) | 1 mA | 3.46 mA (slow) | 3.32 mA (slow) | benches/settle.sp | |
-| pm_reset, refresh on and off | 55 deg | 60.7 deg (slow) | 60.2 deg (slow) | benches/pm_reset.sp | 10 s |
-| pm_integrate | 55 deg | 81.7 deg (tt) | 81.4 deg (tt) | benches/pm_integrate.sp | 11 s |
-| ota_pm_unity, OTA alone (signoff/ota.toml) | 55 deg | 65.2 deg (slow) | 64.7 deg (slow) | benches/ota_loop.sp | 3 s |
-| pm_ncell, pm_pcell, pm_nfold, pm_pfold (project rows) | 45 deg | 60.9, 59.0, 63.4, 51.5 deg | 66.7, 64.5, 65.6, 56.3 deg | benches/local_loops.py | 59 s |
-| offset_trimmed, 30 seeds at tt and slow | 1 mV | 0.29 mV (slow) | 0.45 mV (tt) | benches/trim.sp | 224 s a seed |
+| pm_reset, refresh on and off | 55 deg | 60.7 deg (slow) | 60.2 deg (slow) | benches/pm_reset.sp | 14 s |
+| pm_integrate | 55 deg | 81.7 deg (tt) | 81.4 deg (tt) | benches/pm_integrate.sp | 7 s |
+| ota_pm_unity, OTA alone (signoff/ota.toml) | 55 deg | 65.2 deg (slow) | 64.7 deg (slow) | benches/ota_loop.sp | 4 s |
+| pm_ncell, pm_pcell, pm_nfold, pm_pfold (project rows) | 45 deg | 60.9, 59.0, 63.4, 51.5 deg | 66.7, 64.5, 65.6, 56.3 deg | benches/local_loops.py | 72 s |
+| offset_trimmed, 30 seeds at tt and slow | 1 mV | 0.29 mV (slow) | 0.45 mV (tt) | benches/trim.sp | 171 s a seed |
 | trim_in_range, 30 seeds at tt and slow | 1 LSB | 17 LSB (tt) | 18 LSB (slow) | benches/trim.sp | |
 | offset_untrimmed (stretch), 30 seeds at tt and slow | 20 mV | 6.29 mV (tt) | 5.98 mV (tt) | benches/trim.sp | |
-| comparator_offset (project row), 30 seeds at tt and slow | 15 mV | 9.87 mV (tt) | 9.87 mV (tt) | benches/comparator.sp | 13 s a seed |
+| comparator_offset (project row), 30 seeds at tt and slow | 15 mV | 9.87 mV (tt) | 9.87 mV (tt) | benches/comparator.sp | 16 s a seed |
 | half_step (project row) | 0.45 to 0.55 | 0.50 | 0.50 | benches/blocks/dac6_linearity.sp | 2 s |
 | c_inn_out (signoff/ota.toml) | 0.2 fF | no wiring | 0 fF | benches/ota_coupling.py | 1 s |
-| noise, tt at 85 C (estimate) | 200 uV | 166 uV | 163 uV | benches/noise.sp | 4 s |
-| power, codes 0, 32 and 63 | 1000 uW | 788 uW | 791 uW | benches/power.sp | 136 s |
+| noise, tt at 85 C (estimate) | 200 uV | 166 uV | 163 uV | benches/noise.sp | 7 s |
+| power, codes 0, 32 and 63 | 1000 uW | 788 uW | 791 uW | benches/power.sp | 159 s |
 | power_stretch | 600 uW | 788 uW (not met) | 791 uW (not met) | benches/power.sp | |
 | inl, model_agreement | 0.05 %, 2 mV | not built | not built | | |
 | logic bench, reset test, flow and slack | | not built | not built | | |
