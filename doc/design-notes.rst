@@ -114,3 +114,7 @@ The probe's control lines named the first AC run as ac1, so a deck that probes t
 Power deck stalled in one mismatch sample
 -----------------------------------------
 Over 30 seeds at tt, the power deck stopped at one seed 35 ns into the supply ramp with a timestep too small in the isolated p-well's diode. A 1 TOhm shunt on every node (`rshunt`) carries that seed through and adds under 1 nA to the supply current. It stays out of the readout and trim decks, where 0.5 pA on the summing node would move a pixel by 0.4 mV.
+
+N fold booster cycles while slewing
+-----------------------------------
+The internal nodes of the settle deck at slow with the extracted OTA show that the N fold node fn cycles three times between 0.2 V and 1.3 V, about 12 ns a cycle, in the first 30 ns of the reset after a full-scale pixel. The booster wakes when fn rises above about 0.6 V and charges gn in one step, fn falls below its threshold and the booster stops, and fn rises again. gn still rises monotonically, out falls smoothly, and the reset return meets its budget (191 ns at slow). We have not changed the booster, whose detector has no hysteresis and no filter. The cycling is a large-signal effect, which the local_loops bench does not see because the booster is off at the operating point.
