@@ -17,22 +17,11 @@ vrfshb rfsh_hb 0 {vdd*(1-rfsh_on)}
 * The integrator has no DC path at its summing node, so a noiseless 100 MOhm resistor gives it one.
 rdc sum out 100meg noisy=0
 
-* The refresh is off while integrating. As in pm_reset, the shifter nodes are held at their
-* refresh-on levels through 1 MH, a short for the operating point and an open for the probe.
-.param gcn_held=0 gcp_held=0
-.if (rfsh_on == 0)
-vheldn heldn 0 {gcn_held}
-lheldn heldn xota.gcn 1meg
-vheldp heldp 0 {gcp_held}
-lheldp heldp xota.gcp 1meg
-.endif
+* The refresh is off while integrating, with the shifter nodes held as pm_reset holds them.
+.include $ROOT/benches/shifter_hold.inc
 
 .control
-op
-set gcn_on = "$&v(xota.gcn)"
-set gcp_on = "$&v(xota.gcp)"
-alterparam gcn_held=$gcn_on
-alterparam gcp_held=$gcp_on
+.include $ROOT/benches/shifter_hold.ctl
 alterparam rfsh_on=0
 .include $ROOT/benches/loop_probe.ctl
 print pm_deg

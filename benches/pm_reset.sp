@@ -15,27 +15,12 @@ vrfsh rfsh_h 0 {vdd*rfsh_on}
 vrfshb rfsh_hb 0 {vdd*(1-rfsh_on)}
 .include $ROOT/benches/pm_core.inc
 
-* With the refresh off, the shifter nodes reach their DC level only through the switches' leakage,
-* so the operating point converged only through the transient fallback, and to the leakage
-* balance rather than to what the refresh left. For that case we hold each node at its
-* refresh-on level through 1 MH, which is a short for the operating point and above 6 GOhm
-* from 1 kHz up, far above the 5.4 pF shifter's own impedance.
-.param gcn_held=0 gcp_held=0
-.if (rfsh_on == 0)
-vheldn heldn 0 {gcn_held}
-lheldn heldn xota.gcn 1meg
-vheldp heldp 0 {gcp_held}
-lheldp heldp xota.gcp 1meg
-.endif
+.include $ROOT/benches/shifter_hold.inc
 
 .control
-op
-set gcn_on = "$&v(xota.gcn)"
-set gcp_on = "$&v(xota.gcp)"
+.include $ROOT/benches/shifter_hold.ctl
 .include $ROOT/benches/loop_probe.ctl
 set pm_on = $&pm_deg
-alterparam gcn_held=$gcn_on
-alterparam gcp_held=$gcp_on
 alterparam rfsh_on=0
 .include $ROOT/benches/loop_probe.ctl
 set pm_off = $&pm_deg
