@@ -1,0 +1,81 @@
+#!/usr/bin/env bash
+# Tests of benches/logic.sh: its reading of the bench output, and bad runs
+set -u
+cd "$(dirname "$0")/.."
+cases=tests/cases
+runs=build/logic/tests
+passed=0
+failed=0
+rm -rf "$runs"
+mkdir -p "$runs"
+
+check() {
+    local name=$1; shift
+    if "$@" > "$runs/$name.log" 2>&1; then
+        passed=$((passed + 1)); echo "ok   $name"
+    else
+        failed=$((failed + 1)); echo "FAIL $name (see $runs/$name.log)"
+    fi
+}
+
+# the script on a pair of fixture benches, in a run folder named after the case
+logic() {
+    local name=$1 bench=$2 reset=$3 limit=${4:-20}
+    SIGNOFF_DIR=$runs/$name LOGIC_BENCH=$cases/$bench.sv LOGIC_RESET_BENCH=$cases/$reset.sv \
+        LOGIC_TIMEOUT=$limit bash benches/logic.sh
+}
+
+# exactly these lines on stdout
+prints() {
+    local want=$1 out; shift
+    out=$("$@") || { echo "$out"; echo "the script failed"; return 1; }
+    echo "$out"
+    [ "$out" = "$(printf "$want")" ] || { echo "want:"; printf "$want\n"; return 1; }
+}
+
+# a run that must fail and say why on stderr
+fails_with() {
+    local words=$1 out; shift
+    if out=$("$@" 2>&1 > /dev/null); then echo "$out"; echo "the script passed"; return 1; fi
+    echo "$out"
+    echo "$out" | grep -q "^error: .*$words" || { echo "no error naming '$words'"; return 1; }
+}
+
+# the benches themselves, whatever their counts
+real_benches() {
+    local out
+    out=$(SIGNOFF_DIR=$runs/real bash benches/logic.sh 2> /dev/null) || { echo "the script failed"; return 1; }
+    echo "$out"
+    [ "$(echo "$out" | wc -l)" -eq 3 ] \
+        && [ "$(echo "$out" | grep -cxE '(failures|checks|unknown_outputs) = [0-9]+')" -eq 3 ]
+}
+
+# good output
+check clean prints 'failures = 0\nchecks = 12\nunknown_outputs = 0' \
+    logic clean logic_clean logic_reset_clean
+check failed prints 'failures = 2\nchecks = 12\nunknown_outputs = 0' \
+    logic failed logic_failed logic_reset_clean
+check unknown prints 'failures = 0\nchecks = 12\nunknown_outputs = 2' \
+    logic unknown logic_clean logic_reset_unknown
+check real_benches real_benches
+
+# missing, doubled or unreadable lines
+check no_failures_line fails_with "failures" logic no_failures_line logic_no_failures_line logic_reset_clean
+check doubled_failures fails_with "2 lines of failures" logic doubled_failures logic_doubled_failures logic_reset_clean
+check no_checks_line fails_with "checks" logic no_checks_line logic_no_checks_line logic_reset_clean
+check no_checks fails_with "no checks" logic no_checks logic_no_checks logic_reset_clean
+check more_failures fails_with "13 failures in 12" logic more_failures logic_more_failures logic_reset_clean
+check garbled fails_with "cannot read" logic garbled logic_garbled logic_reset_clean
+check no_unknown_line fails_with "unknown_outputs" logic no_unknown_line logic_clean logic_reset_no_line
+check doubled_unknown fails_with "2 lines of unknown_outputs" logic doubled_unknown logic_clean logic_reset_doubled
+
+# runs that break
+check crash fails_with "crashed" logic crash logic_fatal logic_reset_clean
+check hangs fails_with "did not finish" logic hangs logic_hangs logic_reset_clean 2
+check no_finish fails_with "without" logic no_finish logic_no_finish logic_reset_clean
+check syntax_error fails_with "does not compile" logic syntax_error logic_syntax_error logic_reset_clean
+check missing_bench fails_with "no bench" logic missing_bench logic_no_such_bench logic_reset_clean
+check no_icarus fails_with "no-such-iverilog is not installed" env IVERILOG=no-such-iverilog bash benches/logic.sh
+
+echo "logic tests: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]
