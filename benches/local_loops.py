@@ -341,12 +341,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 STEPPING = re.compile(r"^Warning: (Dynamic gmin|True gmin|source) stepping failed$")
 
 
-def run_probe(deck, folder, wanted=()):
-    """Runs one deck in folder; returns (phase margin, crossover, notes, figures), where figures
-    holds each name in wanted as the deck printed it."""
+def run_deck(deck, folder):
+    """Runs one deck in folder on one thread; returns its log's lines and any notes."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    (folder / "loop.txt").unlink(missing_ok=True)
     env = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in env:
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")
@@ -368,12 +366,27 @@ def run_probe(deck, folder, wanted=()):
         if "Note: Transient op finished successfully" not in lines:
             raise BenchError(f"no operating point (see {log})")
         notes.append("operating point by transient continuation")
+    return text, notes
+
+
+def printed(text, names, source):
+    """Each name's value, printed exactly once as 'name = number'."""
     figures = {}
-    for name in wanted:
+    for name in names:
         values = re.findall(rf"^{name} = ({NUMBER})\s*$", text, re.MULTILINE)
         if len(values) != 1:
-            raise BenchError(f"no {name} in {log}")
+            raise BenchError(f"no {name} in {source}")
         figures[name] = float(values[0])
+    return figures
+
+
+def run_probe(deck, folder, wanted=()):
+    """Runs one deck in folder; returns (phase margin, crossover, notes, figures), where figures
+    holds each name in wanted as the deck printed it."""
+    (folder / "loop.txt").unlink(missing_ok=True)
+    text, notes = run_deck(deck, folder)
+    log = folder / "run.log"
+    figures = printed(text, wanted, log)
     try:
         pm, crossover = margin(read_loop(folder / "loop.txt"))
     except BenchError as error:

@@ -1,0 +1,502 @@
+#!/usr/bin/env python3
+"""Fits the real-number model of gribuf to block simulations at one corner, and holds its
+linearity and its pixels against the transistors."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from local_loops import NUMBER, BenchError, printed, run_deck  # noqa: E402
+
+MODEL = ROOT / "model" / "gribuf_model.sv"
+REPLAY = ROOT / "benches" / "model_replay.sv"
+CORE = ROOT / "spice" / "gribuf_core.spice"
+FIXTURE = ROOT / "benches" / "model_core.inc"
+
+# pixel timing in ns, as the sequencer runs it
+CLOCK = 50.0
+PERIOD = 40 * CLOCK
+REFRESH = (5 * CLOCK, 6 * CLOCK)
+RELEASE = 7 * CLOCK
+HOLD = 37 * CLOCK
+EDGE = RELEASE + 10.0
+RETURN = 38 * CLOCK
+RAMP = 20.0
+STEP = 10.0
+POWER_UP = 2000.0
+LOGIC = ("rst", "sel", "rfsh", "trim", "cmp_clk", "half")
+
+# the staircase of the static transfer
+STAIR_STEPS = 10
+STAIR_STEP = -0.2
+STAIR_DWELL = 250.0
+
+# pixels held against the transistors
+AGREEMENT = (("full", -2.0), ("half", -1.0), ("small", -0.02), ("dark", 0.0))
+SPAN = 2.0
+INL_LEVELS = 21
+
+
+# stimulus, shared by the transistor decks and the model
+
+class Schedule:
+    """Logic levels and the far plate's voltage over time, with the times at which out is read."""
+
+    def __init__(self):
+        self.changes = {name: [] for name in LOGIC}
+        self.drive = [(0.0, 0.0)]
+        self.samples = []
+        self.end = 0.0
+
+    def set(self, time, **levels):
+        for name, level in levels.items():
+            self.changes[name].append((time, level))
+
+    def ramp(self, time, volts):
+        self.drive += [(time, self.drive[-1][1]), (time + RAMP, volts)]
+
+    def sample(self, time, name):
+        self.samples.append((time, name))
+
+    def power_up(self):
+        self.set(200.0, rst=1, sel=1, rfsh=1)
+        self.end = POWER_UP
+
+    def pixel(self, step, name, stair=()):
+        """One pixel period of the given far-plate step; stair lists extra steps, each held for
+        STAIR_DWELL, that stretch the transfer phase before the hold."""
+        start = self.end
+        self.set(start, rst=1, sel=1, rfsh=0)
+        self.set(start + REFRESH[0], rfsh=1)
+        self.set(start + REFRESH[1], rfsh=0)
+        self.set(start + RELEASE, rst=0)
+        self.sample(start + RELEASE - 5.0, f"reset_{name}")
+
+        # A staircase waits one dwell after the release, then steps once a dwell.
+        stretch = (len(stair) + 1) * STAIR_DWELL if stair else 0.0
+        if stair:
+            self.sample(start + EDGE + STAIR_DWELL - 10.0, f"{name}_0")
+            for index, level in enumerate(stair, 1):
+                time = start + EDGE + index * STAIR_DWELL
+                self.ramp(time, level)
+                self.sample(time + STAIR_DWELL - 10.0, f"{name}_{index}")
+        elif step != 0.0:
+            self.ramp(start + EDGE, step)
+
+        self.sample(start + stretch + HOLD - 5.0, f"settled_{name}")
+        self.set(start + stretch + HOLD, sel=0)
+        if self.drive[-1][1] != 0.0:
+            self.ramp(start + stretch + RETURN, 0.0)
+        self.sample(start + stretch + PERIOD - 5.0, f"held_{name}")
+        self.end = start + stretch + PERIOD
+
+    def drive_at(self, time):
+        points = self.drive
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        return points[-1][1]
+
+    def level_at(self, name, time):
+        level = 0
+        for when, value in self.changes[name]:
+            if when <= time:
+                level = value
+        return level
+
+    def sources(self):
+        """Voltage sources for the core's logic inputs (1 ns edges) and the far plate."""
+        lines = []
+        for name in LOGIC:
+            points = ["0 0"]
+            level = 0
+            for time, value in sorted(self.changes[name]):
+                if value != level:
+                    high = "{vddd}"
+                    points += [f"{time:g}n {high if level else 0}", f"{time + 1:g}n {high if value else 0}"]
+                    level = value
+            lines.append(f"v{name} {name} 0 pwl({' '.join(points)})" if len(points) > 1 else f"v{name} {name} 0 0")
+        lines.append("vcode5 code5 0 pwl(0 0 200n 0 201n {vddd})")
+        lines += [f"vcode{bit} code{bit} 0 0" for bit in range(5)]
+        pwl = " ".join(f"{time:g}n {volts:g}" for time, volts in self.drive)
+        lines.append(f"vpix pix 0 pwl({pwl})")
+        return "\n".join(lines) + "\n"
+
+    def stimulus(self):
+        """The model's replay file: an 'at' line at every logic change and along every ramp."""
+        times = {0.0}
+        for changes in self.changes.values():
+            times.update(time for time, _ in changes)
+        for (t0, v0), (t1, v1) in zip(self.drive, self.drive[1:]):
+            if t1 > t0 and v1 != v0:
+                times.update(t0 + (t1 - t0) * part / 10 for part in range(11))
+        events = []
+        for time in sorted(times):
+            levels = " ".join(str(self.level_at(name, time)) for name in ("rst", "sel", "trim", "half"))
+            events.append((time, 0, f"at {time:.3f} {levels} 32 {self.drive_at(time):.6f}"))
+        events += [(time, 1, f"sample {time:.3f} {name}") for time, name in self.samples]
+        return "\n".join(line for _, _, line in sorted(events)) + "\n"
+
+
+def fitting_schedule():
+    schedule = Schedule()
+    schedule.power_up()
+    schedule.pixel(0.0, "dark")
+    schedule.pixel(-SPAN, "full")
+    schedule.pixel(0.0, "stair", stair=[STAIR_STEP * index for index in range(1, STAIR_STEPS + 1)])
+    return schedule
+
+
+def agreement_schedule():
+    schedule = Schedule()
+    schedule.power_up()
+    for name, step in AGREEMENT:
+        schedule.pixel(step, name)
+    return schedule
+
+
+def linearity_schedule(levels):
+    schedule = Schedule()
+    schedule.power_up()
+    for index in range(levels):
+        schedule.pixel(-SPAN * index / (levels - 1), f"level{index}")
+    return schedule
+
+
+# measurements
+
+def inl_percent(steps, outputs, span=SPAN):
+    """Largest deviation of the outputs from the straight line through the end points, in % of
+    span. The steps are the far plate's steps, in any order; at least INL_LEVELS of them."""
+    if len(steps) != len(outputs):
+        raise BenchError("as many outputs as steps are needed")
+    points = sorted(zip(steps, outputs))
+    if len(points) < INL_LEVELS:
+        raise BenchError(f"{len(points)} levels, at least {INL_LEVELS} are needed")
+    if not all(math.isfinite(value) for point in points for value in point):
+        raise BenchError("a level is not a number")
+    (x0, y0), (x1, y1) = points[0], points[-1]
+    if x1 - x0 < 0.99 * span:
+        raise BenchError(f"the levels span {x1 - x0:g} V, not {span:g} V")
+    if len({x for x, _ in points}) != len(points):
+        raise BenchError("a level is repeated")
+    slope = (y1 - y0) / (x1 - x0)
+    return 100.0 * max(abs(y - y0 - slope * (x - x0)) for x, y in points) / span
+
+
+def largest_difference(model, transistors, names):
+    """Largest |model - transistors| over the named values, in mV."""
+    missing = [name for name in names if name not in model or name not in transistors]
+    if missing:
+        raise BenchError(f"no value for {' '.join(missing)}")
+    differences = [abs(model[name] - transistors[name]) for name in names]
+    if not all(math.isfinite(value) for value in differences):
+        raise BenchError("a held output is not a number")
+    return 1e3 * max(differences)
+
+
+def read_samples(text, names, source):
+    """Values printed as 'name = number' by the replay, each exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = ({NUMBER})\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"{source}: {len(found)} values of {name}")
+        values[name] = float(found[0])
+    return values
+
+
+# transistor decks
+
+def kit_free(path):
+    """A deck of the project as signoff would run it: its own kit lines, leaf cells and supply
+    parameters dropped, since the header and netlist of the command bench give them."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".lib") or "spice/leaf_cells.spice" in line:
+            continue
+        if line.lower().startswith(".param"):
+            line = re.sub(r"\s+vddd?\s*=\s*\S+", "", line)
+            if line.strip().lower() == ".param":
+                continue
+        lines.append(line)
+    return lines
+
+
+def with_control(lines, extra):
+    """Inserts control lines just before .endc."""
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(ends) != 1:
+        raise BenchError("the deck must have exactly one .endc")
+    return lines[:ends[0]] + extra + lines[ends[0]:]
+
+
+def includes(header, netlist, *more):
+    return "".join(f".include {path}\n" for path in (header, netlist, *more))
+
+
+def transient_deck(title, header, netlist, schedule, measures):
+    control = ["save out v(vref) v(drive) xdut.sum", f"tran {STEP:g}n {schedule.end:g}n uic"]
+    for time, name in schedule.samples:
+        control.append(f"meas tran {name} find v(out) at={time:g}n")
+        control.append(f"meas tran sum_{name} find v(xdut.sum) at={time:g}n")
+        control.append(f"meas tran drive_{name} find v(drive) at={time:g}n")
+        control.append(f"print {name} sum_{name} drive_{name}")
+    control += measures
+    return (f"gribuf model: {title}\n" + includes(header, netlist, CORE, FIXTURE)
+            + schedule.sources() + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def sample_names(schedule):
+    names = []
+    for _, name in schedule.samples:
+        names += [name, f"sum_{name}", f"drive_{name}"]
+    return names
+
+
+def slew_measures(schedule):
+    """Slope of out between 10% and 60% of the full-scale step each way, in V/us."""
+    rise = next(time for time, name in schedule.samples if name == "reset_full") + 5.0
+    fall = next(time for time, name in schedule.samples if name == "held_full") + 5.0
+    return [
+        f"meas tran base find v(out) at={rise - 5:g}n",
+        f"meas tran top find v(out) at={fall - 5:g}n",
+        "let up_low = base + 0.1*(top - base)",
+        "let up_high = base + 0.6*(top - base)",
+        "let down_low = top - 0.1*(top - base)",
+        "let down_high = top - 0.6*(top - base)",
+        f"meas tran t_up_low when v(out)=$&up_low rise=1 from={rise:g}n",
+        f"meas tran t_up_high when v(out)=$&up_high rise=1 from={rise:g}n",
+        f"meas tran t_down_low when v(out)=$&down_low fall=1 from={fall:g}n",
+        f"meas tran t_down_high when v(out)=$&down_high fall=1 from={fall:g}n",
+        "let slew_up = 0.5*(top - base)/(t_up_high - t_up_low)*1e-6",
+        "let slew_down = 0.5*(top - base)/(t_down_high - t_down_low)*1e-6",
+        "print slew_up slew_down",
+    ]
+
+
+def loop_deck(deck, header, netlist, extra):
+    lines = kit_free(ROOT / "benches" / deck)
+    lines = with_control(lines, extra)
+    return lines[0] + "\n" + includes(header, netlist) + "\n".join(lines[1:]) + "\n"
+
+
+# fitting
+
+def fit(steps, integrate, reset):
+    """Model parameters from the staircase deck and the two loop probes."""
+    vref = steps["vref_node"]
+    node = lambda name: steps[f"sum_{name}"]
+    base, base_sum = steps["stair_0"], node("stair_0")
+    top, top_sum = steps[f"stair_{STAIR_STEPS}"], node(f"stair_{STAIR_STEPS}")
+    plate = steps[f"drive_stair_{STAIR_STEPS}"] - steps["drive_stair_0"]
+    feedback = integrate["beta_v"]
+    if not 0.1 < feedback < 1.0:
+        raise BenchError(f"feedback factor {feedback:g} is out of reason")
+    total = 1.0 / feedback
+    ratio = (total * (top_sum - base_sum) - (top - base)) / plate
+    params = {
+        "vref": vref,
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "3.3")),
+        "ratio": ratio,
+        "node_ratio": total - 1.0 - ratio,
+        "offset_mv": 1e3 * (steps["reset_dark"] - vref),
+        "pedestal_rst": steps["settled_dark"] - steps["reset_dark"],
+        "pedestal_sel_dark": steps["held_dark"] - steps["settled_dark"],
+        "pedestal_sel_full": steps["held_stair"] - steps["settled_stair"],
+        "slew_up": steps["slew_up"],
+        "slew_down": steps["slew_down"],
+        "tau_ns": 1e9 / (2 * math.pi * integrate["ugf_hz"]),
+        "tau_reset_ns": 1e9 / (2 * math.pi * reset["ugf_hz"]),
+    }
+    gains = []
+    for index in range(1, STAIR_STEPS + 1):
+        level, error = steps[f"stair_{index}"], node(f"stair_{index}") - base_sum
+        if error >= 0.0:
+            raise BenchError(f"summing node did not fall at level {index} ({1e6 * error:.2f} uV)")
+        gains.append((level, -(level - base) / error))
+    return params, gains
+
+
+def write_params(path, params, gains):
+    lines = [f"{name} {value:.9g}" for name, value in params.items()]
+    lines += [f"gain {level:.6f} {gain:.6g}" for level, gain in gains]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# the model
+
+def compile_model(folder):
+    vvp = folder / "model_replay.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(MODEL), str(REPLAY)],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not vvp.is_file():
+        raise BenchError(f"iverilog failed: {result.stderr.strip() or result.stdout.strip()}")
+    return vvp
+
+
+def replay(vvp, params, schedule, folder, name):
+    stimulus = folder / f"{name}.stimulus"
+    stimulus.write_text(schedule.stimulus())
+    result = subprocess.run(["vvp", "-n", str(vvp), f"+gribuf_params={params}", f"+stimulus={stimulus}"],
+                            capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"FATAL|ERROR|error", result.stdout + result.stderr):
+        raise BenchError(f"the model's replay failed, see {folder / name}.log")
+    return read_samples(result.stdout, [name for _, name in schedule.samples], folder / f"{name}.log")
+
+
+def model_inl(vvp, params, folder, levels):
+    schedule = linearity_schedule(levels)
+    held = replay(vvp, params, schedule, folder, f"linearity_{levels}")
+    steps = [-SPAN * index / (levels - 1) for index in range(levels)]
+    outputs = [held[f"held_level{index}"] for index in range(levels)]
+    return inl_percent([-step for step in steps], outputs), steps, outputs
+
+
+# sub-commands
+
+def command_signoff(_):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(variable):
+            raise BenchError(f"{variable} is not set; run this bench through signoff")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    os.environ.setdefault("ROOT", str(ROOT))
+    for tool in ("ngspice", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+
+    # block simulations for the parameters
+    schedule = fitting_schedule()
+    deck = transient_deck("static transfer, pedestals and slew", header, netlist, schedule,
+                          slew_measures(schedule)
+                          + ["meas tran vref_node find v(vref) at=1900n", "print vref_node"])
+    text, _ = run_deck(deck, folder / "fit_steps")
+    steps = printed(text, sample_names(schedule) + ["slew_up", "slew_down", "vref_node"],
+                    folder / "fit_steps" / "run.log")
+
+    beta = ["print ugf_hz", "alterparam probe_v=1", "alterparam probe_i=0", "reset",
+            "ac lin 1 300k 300k", "let beta_v = mag(v(sum))/mag(v(out))", "print beta_v"]
+    text, _ = run_deck(loop_deck("pm_integrate.sp", header, netlist, beta), folder / "fit_integrate")
+    integrate = printed(text, ["ugf_hz", "beta_v"], folder / "fit_integrate" / "run.log")
+    text, _ = run_deck(loop_deck("pm_reset.sp", header, netlist, ["print ugf_hz"]), folder / "fit_reset")
+    reset = printed(text, ["ugf_hz"], folder / "fit_reset" / "run.log")
+
+    params, gains = fit(steps, integrate, reset)
+    params_file = folder / "gribuf_model.params"
+    write_params(params_file, params, gains)
+    for name, value in params.items():
+        print(f"{name} = {value:.6g}")
+
+    # transistors and model over the same pixels
+    schedule = agreement_schedule()
+    deck = transient_deck("pixels on transistors", header, netlist, schedule, [])
+    text, _ = run_deck(deck, folder / "pixels")
+    held_names = [f"held_{name}" for name, _ in AGREEMENT]
+    transistors = printed(text, held_names, folder / "pixels" / "run.log")
+    vvp = compile_model(folder)
+    model = replay(vvp, params_file, schedule, folder, "pixels_model")
+    for name in held_names:
+        print(f"{name}_mv = {1e3 * (transistors[name] - params['vref']):.4f}")
+        print(f"{name}_model_mv = {1e3 * (model[name] - params['vref']):.4f}")
+    print(f"agree_mv = {largest_difference(model, transistors, held_names):.4f}")
+
+    inl, _, _ = model_inl(vvp, params_file, folder, INL_LEVELS)
+    print(f"inl_pct = {inl:.5f}")
+
+
+def command_linearity(arguments):
+    folder = Path(arguments.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = compile_model(folder)
+    inl, steps, outputs = model_inl(vvp, Path(arguments.params), folder, arguments.levels)
+    with open(arguments.table, "w") as table:
+        table.write("# step_v held_v\n")
+        for step, output in zip(steps, outputs):
+            table.write(f"{step:.6f} {output:.9f}\n")
+    print(f"inl_pct = {inl:.5f}")
+
+
+def read_table(path):
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        try:
+            step, output = (float(value) for value in line.split())
+        except ValueError:
+            raise BenchError(f"{path}:{number}: cannot read '{line.strip()}'")
+        rows.append((step, output))
+    return rows
+
+
+def command_inl(arguments):
+    rows = read_table(arguments.table)
+    print(f"inl_pct = {inl_percent([-s for s, _ in rows], [o for _, o in rows]):.5f}")
+
+
+def command_report(arguments):
+    lines = [
+        "..",
+        "   Generated by make linearity (benches/model.py report) from the model's held output",
+        "   over 201 levels, fitted at each corner by the model bench. Do not edit.",
+        "",
+        "Linearity from the model",
+        "========================",
+        "",
+        "Each corner's model was fitted by one run of the model bench (signoff sim, extracted OTA),",
+        "then read over 201 pixels from a dark one to a -2 V step. INL is the largest deviation from",
+        "the straight line through the end points, in % of 2 V. The specification's limit is 0.05 %.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+        "     - INL (% of 2 V)",
+        "     - At output step (V)",
+        "     - Gain, dark to full scale (V/V)",
+    ]
+    for item in arguments.tables:
+        corner, path = item.split("=", 1)
+        rows = read_table(path)
+        steps, outputs = [-s for s, _ in rows], [o for _, o in rows]
+        inl = inl_percent(steps, outputs)
+        slope = (outputs[-1] - outputs[0]) / (steps[-1] - steps[0])
+        worst = max(zip(steps, outputs), key=lambda row: abs(row[1] - outputs[0] - slope * (row[0] - steps[0])))
+        lines += [f"   * - {corner}", f"     - {inl:.4f}", f"     - {worst[0]:.2f}", f"     - {slope:.5f}"]
+    print("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command")
+    linearity = commands.add_parser("linearity", help="the model's held output over many levels")
+    linearity.add_argument("params", help="fitted parameter file from a run of this bench")
+    linearity.add_argument("table", help="output table of step and held output")
+    linearity.add_argument("--levels", type=int, default=201)
+    linearity.add_argument("--dir", default="build/model/linearity", help="run folder")
+    inl = commands.add_parser("inl", help="INL of a table of step and held output")
+    inl.add_argument("table")
+    report = commands.add_parser("report", help="the linearity record, in reStructuredText")
+    report.add_argument("tables", nargs="+", metavar="CORNER=TABLE")
+    arguments = parser.parse_args()
+    action = {"linearity": command_linearity, "inl": command_inl, "report": command_report,
+              None: command_signoff}[arguments.command]
+    try:
+        action(arguments)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

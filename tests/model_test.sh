@@ -1,0 +1,89 @@
+#!/usr/bin/env bash
+# Tests of the model bench's measurements, its fit and the model itself, on known answers
+set -u
+cd "$(dirname "$0")/.."
+bench="python3 benches/model.py"
+cases=tests/cases
+runs=build/model/tests
+passed=0
+failed=0
+rm -rf "$runs"
+mkdir -p "$runs"
+
+check() {
+    local name=$1; shift
+    if "$@" > "$runs/$name.log" 2>&1; then
+        passed=$((passed + 1)); echo "ok   $name"
+    else
+        failed=$((failed + 1)); echo "FAIL $name (see $runs/$name.log)"
+    fi
+}
+
+fails() { ! "$@"; }
+
+# one Python expression on the bench's functions, which must hold
+holds() {
+    python3 - "$1" <<'PYTHON'
+import math, sys
+sys.path.insert(0, "benches")
+from model import *
+assert eval(sys.argv[1]), sys.argv[1]
+PYTHON
+}
+
+# the last held output of a linearity table, and its INL, against known answers
+table_near() {
+    local table=$1 held=$2 inl=$3 tolerance=$4 out
+    out=$($bench inl "$table") || { echo "$out"; return 1; }
+    echo "$out"
+    python3 - "$table" "$held" "$inl" "$tolerance" "$out" <<'PYTHON'
+import sys
+table, held, inl, tolerance, out = sys.argv[1:]
+rows = [line.split() for line in open(table) if not line.startswith("#")]
+got_held = float(rows[-1][1])
+got_inl = float(out.split("=")[1])
+print(f"held {got_held:.9f} (want {held}), inl {got_inl:.6f} % (want {inl})")
+sys.exit(abs(got_held - float(held)) > 2e-6 or abs(got_inl - float(inl)) > float(tolerance))
+PYTHON
+}
+
+model() { $bench linearity "$cases/$1.params" "$runs/$1.txt" --levels 21 --dir "$runs/$1"; }
+
+# INL of a bow of known height, 0.05 % of 2 V at mid-scale, in both orders
+bow="[x + 1e-3 * x * (2 - x) for x in [0.1 * i for i in range(21)]]"
+check inl_bow holds "abs(inl_percent([0.1 * i for i in range(21)], $bow) - 0.05) < 1e-9"
+check inl_bow_reversed holds "abs(inl_percent([0.1 * i for i in range(21)][::-1], $bow[::-1]) - 0.05) < 1e-9"
+check inl_straight holds "inl_percent([0.1 * i for i in range(21)], [0.5 + 0.999 * 0.1 * i for i in range(21)]) < 1e-9"
+check inl_too_few fails holds "inl_percent([0.1 * i for i in range(20)], [0.1 * i for i in range(20)]) >= 0"
+check inl_not_a_number fails holds "inl_percent([0.1 * i for i in range(21)], [math.nan] + [0.1 * i for i in range(1, 21)]) >= 0"
+check inl_short_span fails holds "inl_percent([0.05 * i for i in range(21)], [0.05 * i for i in range(21)]) >= 0"
+
+# agreement: the worst pixel first and last, and a missing one
+check agree_worst_first holds "abs(largest_difference({'a': 1.0, 'b': 2.0}, {'a': 1.003, 'b': 2.001}, ['a', 'b']) - 3.0) < 1e-9"
+check agree_worst_last holds "abs(largest_difference({'a': 1.0, 'b': 2.0}, {'a': 1.001, 'b': 1.997}, ['a', 'b']) - 3.0) < 1e-9"
+check agree_missing fails holds "largest_difference({'a': 1.0}, {'a': 1.0, 'b': 2.0}, ['a', 'b']) >= 0"
+check samples_doubled fails holds "read_samples(open('$cases/model_held_doubled.log').read(), ['held_full'], 'log')"
+
+# fit of an ideal integrator with a known gain, Ci/Cf and feedback factor
+ideal_steps="dict(vref_node=0.5, reset_dark=0.5004, settled_dark=0.5009, held_dark=0.5010, settled_stair=2.49, held_stair=2.4901, slew_up=25.0, slew_down=45.0, **{k: v for i in range(11) for k, v in ((f'stair_{i}', 0.5 + 0.2 * i), (f'sum_stair_{i}', 0.5 - 0.2 * i / SLOPE), (f'drive_stair_{i}', -0.2 * i * (1 + 2.2 / SLOPE) * 0.995 / 1.002))})"
+fit_of() { holds "(lambda SLOPE: (lambda p, g: $1)(*fit($ideal_steps, {'beta_v': 1 / 2.2, 'ugf_hz': 4e6}, {'ugf_hz': 8e6})))($2)"; }
+check fit_gain fit_of "all(abs(a - 2000) < 1e-6 for _, a in g)" 2000
+check fit_ratio fit_of "abs(p['ratio'] - 1.002 / 0.995) < 1e-9 and abs(p['node_ratio'] - (1.2 - 1.002 / 0.995)) < 1e-9" 2000
+check fit_offset fit_of "abs(p['offset_mv'] - 0.4) < 1e-9 and abs(p['pedestal_rst'] - 0.0005) < 1e-9" 2000
+check fit_tau fit_of "abs(p['tau_ns'] - 39.7887) < 1e-3 and abs(p['tau_reset_ns'] - 19.8944) < 1e-3" 2000
+check fit_sum_rising fails fit_of "True" -2000
+
+# the model against its own equations
+check model_ideal model model_ideal
+check model_ideal_figures table_near "$runs/model_ideal.txt" 2.5 0 1e-6
+check model_gain_1000 model model_gain_1000
+check model_gain_1000_figures table_near "$runs/model_gain_1000.txt" 2.496007984 0 1e-5
+check model_gain_falls model model_gain_falls
+check model_gain_falls_figures table_near "$runs/model_gain_falls.txt" 2.498438613 0.072284 1e-4
+check model_garbled fails model model_garbled
+check model_one_gain_point fails model model_one_gain_point
+check model_missing_params fails model model_no_such
+check replay_backwards fails sh -c "iverilog -g2012 -o $runs/replay.vvp model/gribuf_model.sv benches/model_replay.sv && vvp -n $runs/replay.vvp +stimulus=$cases/model_replay_backwards.stimulus | grep -v 'goes back in time' | grep -q . && false"
+
+echo "model tests: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]
