@@ -38,13 +38,12 @@ $(BUILD)/rtl/gribuf_ctrl.vvp: rtl/gribuf_ctrl.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $<
 
-check-rtl: $(BUILD)/rtl/gribuf_ctrl_tb.vvp
-	vvp -n $< | tee $(BUILD)/rtl/gribuf_ctrl_tb.log
-	@grep -q '^logic bench: 0 failed' $(BUILD)/rtl/gribuf_ctrl_tb.log
-
-$(BUILD)/rtl/gribuf_ctrl_tb.vvp: rtl/gribuf_ctrl.sv tb/gribuf_ctrl_tb.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ $^
+# the logic bench around the model and the reset test, as the logic bench of sign-off runs them
+check-rtl:
+	@mkdir -p $(BUILD)/rtl/check
+	SIGNOFF_DIR=$(abspath $(BUILD)/rtl/check) bash benches/logic.sh | tee $(BUILD)/rtl/check/figures.txt
+	@grep -qx 'failures = 0' $(BUILD)/rtl/check/figures.txt
+	@grep -qx 'unknown_outputs = 0' $(BUILD)/rtl/check/figures.txt
 
 # one block deck at one corner, by hand: make block DECK=benches/blocks/tgate_ron.sp CORNER=slow
 block: netlists rtl
@@ -74,11 +73,52 @@ clean:
 test: all
 	tests/run
 
-# datasheet plot from the readout waveforms at tt; doc/plots/readout.png is committed
+# Datasheet plots, each from a simulation at tt, the INL curve from make linearity's tables, and
+# the schematics, which xschem draws as SVG without a display. The PNGs under doc/plots are
+# committed.
+PLOTS := $(BUILD)/plots
 plots: netlists rtl layout
-	signoff sim $(BLOCKS) readout_wave --corner tt
-	python3 doc/plots/plot_readout.py $(BUILD)/signoff/blocks.sim.readout_wave/spec/readout_wave/tt/readout_wave.txt doc/plots/readout.png
+	@test -f $(LINEARITY)/tt.txt || { echo "error: run make linearity first"; exit 1; }
+	signoff sim $(BLOCKS) readout_wave --corner tt --out $(PLOTS)/readout_wave
+	for bench in settle pm_reset pm_integrate noise; do \
+	    signoff sim signoff/gribuf.toml $$bench --corner tt --out $(PLOTS)/$$bench || exit 1; \
+	done
+	python3 doc/plots/plot_readout.py $(PLOTS)/readout_wave/spec/readout_wave/tt/readout_wave.txt doc/plots/readout.png
+	python3 doc/plots/plot_curves.py \
+	    --settle $(PLOTS)/settle/spec/settle/tt/settle_error.txt doc/plots/settling.png \
+	    --loop "reset, refresh on=$(PLOTS)/pm_reset/spec/pm_reset/tt/loop_reset_rfsh_on.txt" \
+	           "reset, refresh off=$(PLOTS)/pm_reset/spec/pm_reset/tt/loop_reset_rfsh_off.txt" \
+	           "integrating=$(PLOTS)/pm_integrate/spec/pm_integrate/tt/loop_integrate.txt" \
+	    --loop-png doc/plots/loop_gain.png \
+	    --noise $(PLOTS)/noise/spec/noise/tt_temp_85/noise_density.txt doc/plots/noise.png \
+	    --inl $(foreach corner,$(LINEARITY_CORNERS),"$(corner)=$(LINEARITY)/$(corner).txt") \
+	    --inl-png doc/plots/inl.png
 	$(PYTHON_EXE) doc/plots/plot_layout.py $(BUILD)/layout/ota.gds doc/plots/ota_layout.png
+	@mkdir -p $(BUILD)/home/.xschem
+	for cell in ota strongarm; do \
+	    HOME=$(abspath $(BUILD)/home) xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	        --command "xschem print svg $(PLOTS)/$$cell.svg $$(test $$cell = ota && echo 3400 1560 || echo 2600 1300)" \
+	        xschem/$$cell.sch && \
+	    python3 doc/plots/flatten_svg.py $(PLOTS)/$$cell.svg $(PLOTS)/$$cell.flat.svg && \
+	    magick $(PLOTS)/$$cell.flat.svg -background white -flatten -trim +repage -bordercolor white \
+	        -border 20 -dither None -colors 64 PNG8:doc/plots/$${cell}_schematic.png || exit 1; \
+	done
+
+# Linearity from the model over 201 levels at each corner, each fitted by one run of the model
+# bench. doc/linearity.rst is generated here and committed.
+LINEARITY := $(BUILD)/linearity
+LINEARITY_CORNERS ?= tt slow fast
+.PHONY: linearity
+linearity: netlists rtl layout
+	@mkdir -p $(LINEARITY)
+	signoff sim signoff/gribuf.toml model -j 3 --out $(LINEARITY)/fit
+	for corner in $(LINEARITY_CORNERS); do \
+	    python3 benches/model.py linearity $(LINEARITY)/fit/spec/model/$$corner/gribuf_model.params \
+	        $(LINEARITY)/$$corner.txt --levels 201 --dir $(LINEARITY)/$$corner || exit 1; \
+	done
+	python3 benches/model.py report $(foreach corner,$(LINEARITY_CORNERS),$(corner)=$(LINEARITY)/$(corner).txt) \
+	    > $(LINEARITY)/linearity.rst
+	cp $(LINEARITY)/linearity.rst doc/linearity.rst
 
 # OTA layout, drawn by layout/ota.tcl from the kit's device generators. Magic leaves EXTBlock and
 # nSD out of its rhigh resistors, so rhigh_marks.py adds them to the GDS. A script error leaves

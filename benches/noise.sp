@@ -36,6 +36,9 @@ set temp_c = $&v(temp_c)
 noise v(out) vref dec 20 1k 10meg
 let integrating_uv = onoise_total * 1e6
 print integrating_uv
+* output noise density while integrating, for the datasheet's plot
+set wr_singlescale
+wrdata noise_density.txt noise1.onoise_spectrum
 set integrating_uv = $&integrating_uv
 
 * reset: the OTA's own noise on the summing node is frozen when S_rst opens, and reaches out

@@ -25,5 +25,7 @@ rdc sum out 100meg noisy=0
 alterparam rfsh_on=0
 .include $ROOT/benches/loop_probe.ctl
 print pm_deg
+set wr_singlescale
+wrdata loop_integrate.txt loop_db loop_deg
 .endc
 .end

@@ -21,9 +21,12 @@ vrfshb rfsh_hb 0 {vdd*(1-rfsh_on)}
 .include $ROOT/benches/shifter_hold.ctl
 .include $ROOT/benches/loop_probe.ctl
 set pm_on = $&pm_deg
+set wr_singlescale
+wrdata loop_reset_rfsh_on.txt loop_db loop_deg
 alterparam rfsh_on=0
 .include $ROOT/benches/loop_probe.ctl
 set pm_off = $&pm_deg
+wrdata loop_reset_rfsh_off.txt loop_db loop_deg
 echo "pm_rfsh_on_deg = $pm_on"
 echo "pm_rfsh_off_deg = $pm_off"
 let margins = unitvec(2)

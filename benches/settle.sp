@@ -62,5 +62,10 @@ meas tran i_down min vload#branch from=8.75u to=9.2u
 let i_peak_up_ma = i_up * 1e3
 let i_peak_down_ma = -i_down * 1e3
 print i_peak_up_ma i_peak_down_ma
+
+* the step's settling error, for the datasheet's plot
+let error = v(out) - final
+set wr_singlescale
+wrdata settle_error.txt error
 .endc
 .end
