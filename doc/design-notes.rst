@@ -118,3 +118,19 @@ Over 30 seeds at tt, the power deck stopped at one seed 35 ns into the supply ra
 N fold booster cycles while slewing
 -----------------------------------
 The internal nodes of the settle deck at slow with the extracted OTA show that the N fold node fn cycles three times between 0.2 V and 1.3 V, about 12 ns a cycle, in the first 30 ns of the reset after a full-scale pixel. The booster wakes when fn rises above about 0.6 V and charges gn in one step, fn falls below its threshold and the booster stops, and fn rises again. gn still rises monotonically, out falls smoothly, and the reset return meets its budget (191 ns at slow). We have not changed the booster, whose detector has no hysteresis and no filter. The cycling is a large-signal effect, which the local_loops bench does not see because the booster is off at the operating point.
+
+Model fitted while the reference was still charging
+---------------------------------------------------
+The first run of the model bench at tt read a residual offset of 6.6 mV and a pedestal of 10 mV, because the bench's reference filter (50 Ohm and 10 nF) was still charging 2 us after power-up, when the first pixel starts, and the chord gains picked up its drift on the summing node. The filter now starts charged in the model bench's fixture, and the same run reads 0.23 mV and 0.5 mV, close to what the readout deck reads after its 18 us power-up.
+
+Model's offset fell with the code
+---------------------------------
+The model's residual offset fell as the code rose, while in the circuit a higher code raises out in trim and the sequencer clears a bit when out ends above vref. Around the sequencer the model's search therefore ran to an end of the range, and the logic bench counted 332 failed checks. The residual offset now rises with the code, so that the offset that trims to code c is (32 - c) steps, and the logic bench passes with none failed. The model bench, which holds the code at 32, was not affected.
+
+Model's charge balance did not converge
+---------------------------------------
+The model first solved its charge balance by fixed-point iteration in six passes. With a gain table that falls steeply toward the top of the range (a test case that falls from 1e6 to 1000 over the top volt) the iteration oscillates, and after six passes the full-scale output was still 124 uV off the solution. The balance is now solved by bisection to well below a microvolt.
+
+Chord gain at the bottom of the range
+-------------------------------------
+The model bench reads the OTA's chord gain from the staircase at each corner. At fast it is only about 550 over the first 0.2 V above vref, where the NMOS output device and its cascode share 0.5 V, and it rises to 2900 at full scale. That bend is most of the INL, 0.032 % at fast and 0.015 % at tt (model bench, extracted OTA), against 0.05 %. A bias-bank slip that lowers the NMOS cascode reference (the planted fault in its triode device) takes it to 0.13 % at tt.

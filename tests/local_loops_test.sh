@@ -5,19 +5,7 @@ cd "$(dirname "$0")/.."
 bench="python3 benches/local_loops.py"
 cases=tests/cases
 runs=build/loops/tests
-passed=0
-failed=0
-rm -rf "$runs"
-mkdir -p "$runs"
-
-check() {
-    local name=$1; shift
-    if "$@" > "$runs/$name.log" 2>&1; then
-        passed=$((passed + 1)); echo "ok   $name"
-    else
-        failed=$((failed + 1)); echo "FAIL $name (see $runs/$name.log)"
-    fi
-}
+. tests/checks.sh
 
 # a figure that the command prints, within a tolerance of the known answer
 near() {
@@ -29,15 +17,6 @@ near() {
     [ -n "$got" ] || { echo "no $name printed"; return 1; }
     python3 -c "import sys; sys.exit(abs(float(sys.argv[1]) - $want) > $tolerance)" "$got" \
         || { echo "$name = $got, want $want"; return 1; }
-}
-
-# a command that must fail and say why
-fails_with() {
-    local words=$1; shift
-    local out
-    if out=$("$@" 2>&1); then echo "$out"; echo "the command passed"; return 1; fi
-    echo "$out"
-    echo "$out" | grep -q "^error: .*$words" || { echo "no error naming '$words'"; return 1; }
 }
 
 ideal() { $bench probe $cases/local_loops_ideal.spice "$@" --device transconductor; }
@@ -86,5 +65,4 @@ check table_garbled fails_with "cannot read" $bench margin $cases/loop_gain_garb
 check table_missing fails_with "no loop gain" $bench margin $cases/loop_gain_missing.txt
 check outside_signoff fails_with "SIGNOFF_HEADER" env -u SIGNOFF_HEADER $bench
 
-echo "local loop tests: $passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+summary "local loop"

@@ -4,19 +4,7 @@ set -u
 cd "$(dirname "$0")/.."
 cases=tests/cases
 runs=build/logic/tests
-passed=0
-failed=0
-rm -rf "$runs"
-mkdir -p "$runs"
-
-check() {
-    local name=$1; shift
-    if "$@" > "$runs/$name.log" 2>&1; then
-        passed=$((passed + 1)); echo "ok   $name"
-    else
-        failed=$((failed + 1)); echo "FAIL $name (see $runs/$name.log)"
-    fi
-}
+. tests/checks.sh
 
 # the script on a pair of fixture benches, in a run folder named after the case
 logic() {
@@ -31,14 +19,6 @@ prints() {
     out=$("$@") || { echo "$out"; echo "the script failed"; return 1; }
     echo "$out"
     [ "$out" = "$(printf "$want")" ] || { echo "want:"; printf "$want\n"; return 1; }
-}
-
-# a run that must fail and say why on stderr
-fails_with() {
-    local words=$1 out; shift
-    if out=$("$@" 2>&1 > /dev/null); then echo "$out"; echo "the script passed"; return 1; fi
-    echo "$out"
-    echo "$out" | grep -q "^error: .*$words" || { echo "no error naming '$words'"; return 1; }
 }
 
 # the benches themselves, whatever their counts
@@ -77,5 +57,4 @@ check syntax_error fails_with "does not compile" logic syntax_error logic_syntax
 check missing_bench fails_with "no bench" logic missing_bench logic_no_such_bench logic_reset_clean
 check no_icarus fails_with "no-such-iverilog is not installed" env IVERILOG=no-such-iverilog bash benches/logic.sh
 
-echo "logic tests: $passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+summary "logic"

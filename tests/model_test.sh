@@ -5,21 +5,7 @@ cd "$(dirname "$0")/.."
 bench="python3 benches/model.py"
 cases=tests/cases
 runs=build/model/tests
-passed=0
-failed=0
-rm -rf "$runs"
-mkdir -p "$runs"
-
-check() {
-    local name=$1; shift
-    if "$@" > "$runs/$name.log" 2>&1; then
-        passed=$((passed + 1)); echo "ok   $name"
-    else
-        failed=$((failed + 1)); echo "FAIL $name (see $runs/$name.log)"
-    fi
-}
-
-fails() { ! "$@"; }
+. tests/checks.sh
 
 # one Python expression on the bench's functions, which must hold
 holds() {
@@ -83,7 +69,6 @@ check model_gain_falls_figures table_near "$runs/model_gain_falls.txt" 2.4984386
 check model_garbled fails model model_garbled
 check model_one_gain_point fails model model_one_gain_point
 check model_missing_params fails model model_no_such
-check replay_backwards fails sh -c "iverilog -g2012 -o $runs/replay.vvp model/gribuf_model.sv benches/model_replay.sv && vvp -n $runs/replay.vvp +stimulus=$cases/model_replay_backwards.stimulus | grep -v 'goes back in time' | grep -q . && false"
+check replay_backwards fails sh -c "iverilog -g2012 -o $runs/replay.vvp model/gribuf_model.sv benches/model_replay.sv && vvp -n $runs/replay.vvp +stimulus=$cases/model_replay_backwards.stimulus"
 
-echo "model tests: $passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+summary "model"
