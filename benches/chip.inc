@@ -20,7 +20,10 @@ rref vref_src vref 50
 cref vref 0 10n
 
 * clock, and a reset asserted once the supplies are up, because Icarus misses a reset already low at time zero
-vclk clk 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)
+* The clock is a sine that crosses vddd/2 rising at 25.5 ns, where the logic's input bridge squares
+* it. A pulse source's corners made the solver restart at every clock edge, which cost a quarter
+* of every whole-chip run, and the clock drives nothing but the logic.
+vclk clk 0 sin({vddd/2} {vddd/2} 20meg 0 0 176.4)
 vrstn rst_n 0 pwl(0 {vddd} 150n {vddd} 151n 0 {release} 0 {release + 1e-9} {vddd})
 
 * pixel capacitor, driven through 1 kOhm

@@ -10,7 +10,7 @@ vpix pix 0 0
 * only the nodes that the measures read, and no event history of the logic
 esave none
 save out v(vref) code5 code4 code3 code2 code1 code0
-* The clock edges already set the step, so it may stretch to half a clock period between them.
+* The logic's edges set the step, so it may stretch to half a clock period between them.
 tran 25n 16.7u uic
 
 * The sequencer starts at 325 ns. The untrimmed offset is read at the end of the second refresh

@@ -134,3 +134,7 @@ The model first solved its charge balance by fixed-point iteration in six passes
 Chord gain at the bottom of the range
 -------------------------------------
 The model bench reads the OTA's chord gain from the staircase at each corner. At fast it is only about 550 over the first 0.2 V above vref, where the NMOS output device and its cascode share 0.5 V, and it rises to 2900 at full scale. That bend is most of the INL, 0.032 % at fast and 0.015 % at tt (model bench, extracted OTA), against 0.05 %. A bias-bank slip that lowers the NMOS cascode reference (the planted fault in its triode device) takes it to 0.13 % at tt.
+
+Clock corners set the whole-chip decks' time step
+-------------------------------------------------
+The whole-chip decks drove clk from a pulse source with 1 ns edges. Each of its four corners a clock is a breakpoint, after which ngspice restarts with a small step, so a trim run took 17984 time points for 16.7 us, most of them at clock edges that only the logic sees. The clock is now a 20 MHz sine that crosses vddd/2 at the same time, which the logic's input bridge squares. The trim deck at tt (nominal, schematic leaf cells, extracted OTA) then takes 11022 points and 146 s instead of 194 s of CPU time, and reads the same figures within 1 uV (offset after trim 0.038 mV, before trim 0.524 mV, code 31).

@@ -25,7 +25,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Six MSB-first decisions truncate, leaving up to a whole step.
      - Breaks offset_trimmed
      - A half-step unit is on during the search only, so the search rounds.
-     - The Icarus bench checks targets at 0.05 and 0.95 of a step past a code, on both sides of mid-scale (make test). The trim deck prints each seed's residual.
+     - The logic bench (tb/gribuf_tb.sv, sign-off row logic_bench) runs the sequencer around the real-number model with its offset at 0.05 and 0.95 of a step past a code on both sides of mid-scale, and holds each final code within half a step. Its planted fault leaves the half step off and fails that row. The trim deck prints each seed's residual.
    * - DR4
      - The comparator sees the residual multiplied by about 75, not by the DC gain.
      - Costs margin on offset_trimmed
