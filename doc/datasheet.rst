@@ -3,16 +3,31 @@ gribuf datasheet
 
 gribuf is the analog video output of an infrared line-sensor readout chip on IHP SG13G2. It takes each pixel's charge off a 2 pF multiplexed bus and settles it as a voltage on a 47 pF pad and board load, at a 500 kHz pixel rate. The buffer is a single-stage class AB OTA on 3.3 V sg13_hv devices, wired as an inverting charge integrator with one 2 pF cap_cmim feedback capacitor and reset to unity feedback at the start of every pixel. At power-up it trims its own input offset with a 6-bit current DAC and a successive-approximation search, and then raises ready.
 
-Operation
----------
+Block diagram
+-------------
 
-A pixel is 40 clocks of 50 ns. In clocks 0 to 6 the feedback capacitor is cleared with S_rst, and in clock 5 the level shifters of the output cascodes are refreshed. The refresh ends a clock before S_rst opens, so that both of its edges land while the loop is still closed and leave no charge on the summing node. In clocks 7 to 36 S_sel joins the bus to the summing node, the bus steps and its charge moves onto the feedback capacitor. In clocks 37 to 39 S_sel is open, sample is high and the output holds
+::
 
-.. math:: v_{out} = v_{ref} - \frac{C_i}{C_f}\,\Delta v_{bus}
+                ibias  vref                  S_rst
+                  |     |          +-----------o o-----------+
+               +------+ |          |        Cf 2 pF          |
+               | bias |-+          +-----------||------------+
+               +------+ |          |                         |
+                   |    |   S_sel  |  sum   +-----------+    |
+      bus ---------|----|---o o----+--------| -         |    |
+       (Ci 2 pF)   |    +---o o-----(S_trim)| +   ota   |----+---- out (47 pF)
+                   |               vref     +-----------+    |
+                   +--------> dac6 (fn, fp)       |          |
+                                           strongarm <-------+
+      clk, rst_n --> gribuf_ctrl (sequencer, trim search) --> lsup --> switch, DAC, comparator
 
-so a bus step of -2 V from the dark level reads as 2.5 V on out, and a dark pixel reads vref. The user must hold the bus at its dark level while ready is low, start a pixel's bus edge no earlier than 10 ns into the transfer phase, and start its return to dark no earlier than clock 38, 50 ns after sample rises.
+The OTA is a folded cascode with a class AB push-pull output. Its input stage is two PMOS class AB cells after Callewaert and Sansen, each of which holds one input device at its bias current with a local loop and folds the other device's current into a mirror. The P cell drives the PMOS output device and the N cell, with its inputs swapped, drives the NMOS output device through one more mirror. The output devices are six times their cell mirrors and cascoded. Each output cascode gate rides on a 5.4 pF level shifter from its driver gate, which is refreshed to the bias bank's cascode reference through 30 kOhm once every pixel. The 47 pF load compensates the loop.
 
-At power-up (rst_n released, asynchronous assert and synchronous release) the sequencer runs two refresh periods, six trim periods and one settling period, 18 us in all. In each trim period the summing node is held at vref by S_trim, the OTA integrates its residual offset open loop for 1.5 us, and the comparator decides one bit. A half-step unit of the DAC is on during the search only, so the search rounds.
+.. image:: plots/ota_schematic.png
+
+.. image:: plots/strongarm_schematic.png
+
+The switches are transmission gates with half-size dummies. S_rst's NMOS and its dummy sit in an isolated p-well on sum, and S_trim is a weak NMOS at vref with its body at vss. The trim DAC steers binary-weighted units between the two folding nodes, so that it draws the same current at every code, and a half-step unit adds half a code step during the search. The comparator is a StrongARM latch with a PMOS input pair and a NOR SR latch. Level shifters take every logic output up to vdd.
 
 Ports
 -----
@@ -59,11 +74,11 @@ Ports
    * - rst_n
      - in
      - vddd
-     - reset, starts the trim
+     - asynchronous assert, synchronous release, starts the trim
    * - sample
      - out
      - vddd
-     - high in clocks 37 to 39
+     - high in the hold window
    * - ready
      - out
      - vddd
@@ -73,166 +88,84 @@ Ports
      - vddd
      - trim code, for test
 
-Changes from the original
--------------------------
+Timing
+------
 
-The buffer carries over the AIRS focal-plane output buffer (Foley, Low Power Highly Linear CMOS Output Buffer for Low Temperature Infrared Focal Plane Arrays, sections 2 and 3), which ran from 6 V in a 1.5 um process at 60 K into 100 pF.
+A pixel is 40 clocks of 50 ns. The phases of a pixel once ready is high are:
 
 .. list-table::
    :header-rows: 1
 
-   * - Original
-     - gribuf
-     - Why
-   * - Two feedback capacitors with separate reset levels, so the swing is centred
-     - One 2 pF capacitor reset at unity feedback, output from 0.5 V upward
-     - One capacitor needs one reset switch and matches the bus capacitor, so the gain tracks over corners. The inputs then sit at 0.5 V, which only PMOS input pairs accept.
-   * - Fold current set by a fixed sink
-     - Each fold sink is the output mirror's input, driven by its fold cascode's drain (a flipped voltage follower), with a booster that charges its gate while slewing
-     - A PMOS signal device feeding a fixed sink subtracts from it and caps the output current. Resetting 47 pF every pixel needs several hundred microamperes each way.
-   * - 6 V supply, 60 K
-     - 3.0 to 3.6 V, 0 to 85 C, sg13_hv devices
-     - The product's supply and temperature range. The output keeps 0.5 V from each rail at 3.0 V.
-   * - No offset trim
-     - 6-bit steering DAC at the folding nodes, searched at power-up
-     - The readout error is read against vref, so the offset must be trimmed to well under 1 mV.
-   * - Level shifters refreshed in reset
-     - The same, through 30 kOhm so that the refresh does not load the driver gate near the crossover, in the sixth of seven reset clocks
-     - Reset phase margin at unity feedback with 47 pF, and no refresh edge on the edge that opens S_rst.
-   * - Class AB cells after Callewaert and Sansen, each held by its local loop
-     - The same, with a series zero in each local loop's compensation, and the P fold's follower loop compensated on its sink gate
-     - On the hv devices the common source node of each input pair, with its well, sets a pole near the local loop's crossover.
+   * - Clocks
+     - Time in the pixel
+     - Phase
+     - Switches and outputs
+   * - 0 to 6
+     - 0 to 350 ns
+     - reset
+     - S_rst and S_sel closed, refresh in clock 5
+   * - 7 to 36
+     - 350 to 1850 ns
+     - transfer and settling
+     - S_sel closed, the bus steps 10 ns into clock 7
+   * - 37 to 39
+     - 1850 to 2000 ns
+     - hold
+     - S_sel open, sample high
+
+The bus must be held at its dark level while ready is low, because an edge on a floating bus during a trim step drives S_sel's junction forward. A pixel's bus edge comes no earlier than 10 ns into clock 7, and its return to dark must not start before clock 38, 50 ns after sample rises, so that S_sel has opened.
+
+After rst_n is released the sequencer starts on the third clock edge and runs two refresh periods, six trim periods and one settling period, so ready rises 18 us later.
+
+Operation
+---------
+
+In reset the feedback capacitor is cleared with S_rst and the output sits at vref plus the OTA's residual offset. The refresh ends a clock before S_rst opens, so that both of its edges land while the loop is still closed and leave no charge on the summing node. In the transfer phase S_sel joins the bus to the summing node, the bus steps and its charge moves onto the feedback capacitor. In the hold window S_sel is open, sample is high and the output holds
+
+.. math:: v_{out} = v_{ref} - \frac{C_i}{C_f}\,\Delta v_{bus}
+
+so a bus step of -2 V from the dark level reads as 2.5 V on out, and a dark pixel reads vref.
+
+At power-up the two refresh periods charge the level shifters from empty. In each trim period the summing node is held at vref by S_trim, the OTA integrates its residual offset open loop for 1.5 us, and the comparator decides one bit of the code, MSB first. The OTA's gain of several tens at the decision divides the comparator's own offset. The half-step unit is on during the search only, so the search rounds to the nearest code rather than truncating. The settling period then lets the output return to vref before ready rises.
 
 Results
 -------
 
-Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. The schematic column is one `signoff sim signoff/gribuf.toml` of every bench with `--schematic`. The extracted column is the sign-off run of the last clean-clone CI run, in which the OTA is its drawn layout extracted with capacitance only and every other block is its schematic. The OTA alone (ota_pm_unity, c_inn_out) is signed off by signoff/ota.toml. The model, the logic's bench and its flow are not built yet, so the linearity and model agreement rows have no figure.
+Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. The schematic column is `signoff sim signoff/gribuf.toml` of every bench with `--schematic`, in which every block is its xschem netlist. The extracted column is the sign-off run of the last clean-clone CI run, in which the OTA is its drawn layout extracted with capacitance only and every other block is its schematic. The model column is the real-number model of the same run, fitted at each corner by the model bench. The OTA alone (ota_pm_unity, c_inn_out) is signed off by signoff/ota.toml.
 
-.. list-table::
-   :header-rows: 1
+@@RESULTS@@
 
-   * - Row
-     - Limit
-     - Schematic
-     - Extracted OTA
-     - Deck
-   * - readout_typical
-     - 2 mV
-     - 1.01 mV
-     - 1.06 mV
-     - benches/readout.sp
-   * - readout, every corner
-     - 4 mV
-     - 1.23 mV (fast)
-     - 1.58 mV (fast)
-     - benches/readout.sp
-   * - startup, every corner
-     - 5 mV
-     - 1.23 mV (fast)
-     - 1.58 mV (fast)
-     - benches/startup.sp
-   * - settling
-     - 1500 ns
-     - 293 ns (fast)
-     - 282 ns (fast)
-     - benches/settle.sp
-   * - settling_stretch
-     - 1000 ns
-     - 293 ns (fast)
-     - 282 ns (fast)
-     - benches/settle.sp
-   * - reset_return (plan budget, stretch)
-     - 300 ns
-     - 198 ns (fast)
-     - 199 ns (fast)
-     - benches/settle.sp
-   * - peak_current_up (project row)
-     - 1 mA
-     - 1.25 mA (slow)
-     - 1.28 mA (slow)
-     - benches/settle.sp
-   * - peak_current_down (project row)
-     - 1 mA
-     - 3.46 mA (slow)
-     - 3.32 mA (slow)
-     - benches/settle.sp
-   * - pm_reset, refresh on and off
-     - 55 deg
-     - 60.7 deg (slow)
-     - 60.2 deg (slow)
-     - benches/pm_reset.sp
-   * - pm_integrate
-     - 55 deg
-     - 81.7 deg (tt)
-     - 81.4 deg (tt)
-     - benches/pm_integrate.sp
-   * - ota_pm_unity, OTA alone (signoff/ota.toml)
-     - 55 deg
-     - 65.2 deg (slow)
-     - 64.7 deg (slow)
-     - benches/ota_loop.sp
-   * - pm_ncell, pm_pcell, pm_nfold, pm_pfold (project rows)
-     - 45 deg
-     - 60.9, 59.0, 63.4, 51.5 deg
-     - 66.7, 64.5, 65.6, 56.3 deg
-     - benches/local_loops.py
-   * - offset_trimmed, 30 seeds at tt and slow
-     - 1 mV
-     - 0.29 mV (slow)
-     - 0.45 mV (tt)
-     - benches/trim.sp
-   * - trim_in_range, 30 seeds at tt and slow
-     - 1 LSB
-     - 17 LSB (tt)
-     - 18 LSB (slow)
-     - benches/trim.sp
-   * - offset_untrimmed (stretch), 30 seeds at tt and slow
-     - 20 mV
-     - 6.29 mV (tt)
-     - 5.98 mV (tt)
-     - benches/trim.sp
-   * - comparator_offset (project row), 30 seeds at tt and slow
-     - 15 mV
-     - 9.87 mV (tt)
-     - 9.87 mV (tt)
-     - benches/comparator.sp
-   * - half_step (project row)
-     - 0.45 to 0.55
-     - 0.50
-     - 0.50
-     - benches/blocks/dac6_linearity.sp
-   * - c_inn_out (signoff/ota.toml)
-     - 0.2 fF
-     - no wiring
-     - 0 fF
-     - benches/ota_coupling.py
-   * - noise, tt at 85 C (estimate)
-     - 200 uV
-     - 166 uV
-     - 163 uV
-     - benches/noise.sp
-   * - power, codes 0, 32 and 63
-     - 1000 uW
-     - 788 uW
-     - 791 uW
-     - benches/power.sp
-   * - power_stretch
-     - 600 uW
-     - 788 uW (not met)
-     - 791 uW (not met)
-     - benches/power.sp
-   * - inl, model_agreement
-     - 0.05 %, 2 mV
-     - not built
-     - not built
-     - 
-   * - logic bench, reset test, flow and slack
-     - 
-     - not built
-     - not built
-     - 
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. It adds the integrating .noise, the OTA noise frozen at reset and the reset kT/C in quadrature. The corner crossings and the spread of the class AB stage over mismatch are recorded in the corners record (doc/corners.rst), and the model's INL over 201 levels at each corner in the linearity record (doc/linearity.rst).
 
-The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. It adds the integrating .noise (97 uV), the OTA noise frozen at reset (106 uV) and the reset kT/C (77 uV) in quadrature, on the extracted OTA. The corner crossings and the spread of the class AB stage over mismatch are recorded in the corners record (doc/corners.rst).
+Main curves
+-----------
+
+Each curve is made by `make plots` from one simulation at tt, with its generator under doc/plots.
+
+.. image:: plots/readout.png
+
+The readout deck after ready rises, with the full-scale, dark, half-scale and dark pixels (readout_wave block deck, schematic). At the reset after the full-scale pixel the output undershoots while the class AB stage pulls the 47 pF down, and at the full-scale bus edge the summing node dips below ground.
+
+.. image:: plots/settling.png
+
+The settling error of the 2 V step on 47 pF (settle deck, extracted OTA). The step slews at about 25 V/us for 80 ns and then settles with the loop, through 0.05 % of 2 V well inside 300 ns.
+
+.. image:: plots/loop_gain.png
+
+The loop gain in reset, with the refresh on and off, and while integrating (pm_reset and pm_integrate decks, extracted OTA). The integrating loop crosses lower because its feedback factor is Cf over the whole summing node.
+
+.. image:: plots/noise.png
+
+The output noise density while integrating at tt and 85 C (noise deck, extracted OTA), the first of the three terms of the noise estimate.
+
+.. image:: plots/inl.png
+
+The INL of the model over 201 levels at each corner (make linearity). The OTA's gain is lowest near the bottom of the output range, where the NMOS output device and its cascode share the 0.5 V above ground, so the curve bends there.
+
+Logic
+-----
+
+The sequencer and trim search (rtl/gribuf_ctrl.sv) go through the kit's stock OpenROAD flow by flow/run.sh at 20 MHz, timed at the flow's slow and fast Liberty corners with a 5 % derate. @@FLOW@@
 
 Layout
 ------
@@ -240,3 +173,64 @@ Layout
 The OTA is drawn by layout/ota.tcl from the kit's device generators and takes 134 x 142 um (19024 um2), most of it the two 60 x 60 um level-shifter capacitors at the top. Each class AB cell's loop and signal devices form one common-centroid row with dummies at its ends, in its own well and guard rings, and each fold sink shares a ratio array with its output device or mirror. The two cells and the two shifters are mirror images about the centre line, nothing is drawn under the shifters, and inn runs between vss tracks under a vss shield. Extraction adds 664 fF of wiring capacitance and no capacitance from inn to out or to the refresh lines.
 
 .. image:: plots/ota_layout.png
+
+Changes from the original
+-------------------------
+
+The buffer carries over the AIRS focal-plane output buffer (Foley, Low Power Highly Linear CMOS Output Buffer for Low Temperature Infrared Focal Plane Arrays). The original's figures below are from the thesis's requirements (section 1, table 1.1) and measurements (abstract).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Original
+     - gribuf
+     - Why
+   * - Process
+     - Orbit 1.5 um twin well, standard devices only
+     - IHP SG13G2, 3.3 V sg13_hv devices
+     - The readout chip is made on SG13G2, and only its hv devices take the 3.3 V supply and the 2 V swing.
+   * - Supply
+     - 6 V
+     - 3.0 to 3.6 V
+     - The chip's analog supply. The output keeps 0.5 V from each rail at 3.0 V, which leaves 2 V of swing.
+   * - Temperature
+     - 60 K on the focal plane
+     - 0 to 85 C
+     - The specification sets 0 to 85 C, so the kit's models serve directly, while the original had to extract its device data at 60 K. Leakage at 85 C now sets the switch sizes.
+   * - Load
+     - 100 pF of cable
+     - 47 pF of pad and board
+     - The specification sets a pad and board load in place of the original's three feet of cable, so less charge is moved at every reset.
+   * - Step and accuracy
+     - 3 V, 0.03 % in 4 us
+     - 2 V, 0.05 % in 1.5 us
+     - The swing follows the supply. The shorter time comes from the pixel rate, and the looser accuracy is the specification's.
+   * - Pixel rate
+     - 200 kHz
+     - 500 kHz
+     - The specification's pixel rate. A 2 us pixel leaves 350 ns for reset and 1.5 us for transfer and settling.
+   * - Power
+     - 250 uW budget, 18 uA quiescent
+     - at most 1 mW at 3.3 V
+     - Resetting 47 pF every pixel needs about 1 mA each way, and the class AB stage must still be biased well inside its loops at 85 C.
+   * - Reset
+     - Two feedback capacitors with separate reset levels, so the swing is centred (section 3.2.2)
+     - One 2 pF capacitor reset at unity feedback, output from 0.5 V upward
+     - One capacitor needs one reset switch and matches the bus capacitor, so the gain tracks over corners. The inputs then sit at 0.5 V, which only PMOS input pairs accept.
+   * - Refresh
+     - Dynamic cascode biasing, refreshed in reset
+     - The same, through 30 kOhm, in clock 5 of the seven reset clocks
+     - A direct refresh loads the driver gate near the crossover and costs reset phase margin. In clock 5 both refresh edges land while S_rst still closes the loop.
+   * - Fold and output drive
+     - Fold current set by a fixed sink
+     - Each fold sink is the output mirror's input, driven from its fold cascode's drain, with a slew booster
+     - A PMOS signal device feeding a fixed sink subtracts from it and caps the output current. Resetting 47 pF every pixel needs far more current than the quiescent.
+   * - Trim
+     - None
+     - 6-bit steering DAC at the folding nodes, searched at power-up with a half step
+     - The reading is taken against vref, so the offset must be trimmed to well under 1 mV. The steering DAC draws the same current at every code.
+   * - Local loops
+     - Class AB cells after Callewaert and Sansen
+     - The same, with a series zero in each cell's compensation and a capacitor on the P fold's sink gate
+     - On the hv devices the common source node of each input pair, with its well, sets a pole near the local loop's crossover.
