@@ -354,6 +354,28 @@ def replay(vvp, params, schedule, folder, name):
     return read_samples(result.stdout, [name for _, name in schedule.samples], folder / f"{name}.log")
 
 
+def settling_ns(times, values, band=1e-3):
+    """Time from the first sample until the values stay within band of the last one."""
+    if len(times) != len(values) or len(times) < 2:
+        raise BenchError("a settling trace needs two samples or more")
+    final = values[-1]
+    outside = [time for time, value in zip(times, values) if abs(value - final) > band]
+    return (outside[-1] - times[0]) if outside else 0.0
+
+
+def model_settling(vvp, params, folder):
+    """The model's settling time of the full-scale step to 0.05 % of 2 V, in ns."""
+    schedule = Schedule()
+    schedule.power_up()
+    start = schedule.end
+    schedule.pixel(-SPAN, "step")
+    times = [start + EDGE + index for index in range(int(HOLD - EDGE))]
+    for index, time in enumerate(times):
+        schedule.sample(time, f"trace{index}")
+    held = replay(vvp, params, schedule, folder, "settling_model")
+    return settling_ns(times, [held[f"trace{index}"] for index in range(len(times))])
+
+
 def model_inl(vvp, params, folder, levels):
     schedule = linearity_schedule(levels)
     held = replay(vvp, params, schedule, folder, f"linearity_{levels}")
@@ -409,6 +431,8 @@ def command_signoff(_):
         print(f"{name}_mv = {1e3 * (transistors[name] - params['vref']):.4f}")
         print(f"{name}_model_mv = {1e3 * (model[name] - params['vref']):.4f}")
     print(f"agree_mv = {largest_difference(model, transistors, held_names):.4f}")
+
+    print(f"settle_ns = {model_settling(vvp, params_file, folder):.1f}")
 
     inl, _, _ = model_inl(vvp, params_file, folder, INL_LEVELS)
     print(f"inl_pct = {inl:.5f}")

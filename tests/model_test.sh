@@ -11,6 +11,7 @@ runs=build/model/tests
 holds() {
     python3 - "$1" <<'PYTHON'
 import math, sys
+from pathlib import Path
 sys.path.insert(0, "benches")
 from model import *
 assert eval(sys.argv[1]), sys.argv[1]
@@ -50,6 +51,12 @@ check agree_worst_last holds "abs(largest_difference({'a': 1.0, 'b': 2.0}, {'a':
 check agree_missing fails holds "largest_difference({'a': 1.0}, {'a': 1.0, 'b': 2.0}, ['a', 'b']) >= 0"
 check samples_doubled fails holds "read_samples(open('$cases/model_held_doubled.log').read(), ['held_full'], 'log')"
 
+# settling time of a known trace, its last exit from the band, and a short trace
+check settle_known holds "settling_ns([0, 1, 2, 3, 4, 5], [0.0, 1.0, 1.5, 2.002, 1.9995, 2.0]) == 3"
+check settle_exit_last holds "settling_ns([0, 1, 2, 3, 4], [2.0, 2.0, 1.9, 2.0, 2.0]) == 2"
+check settle_already holds "settling_ns([0, 1, 2], [2.0, 2.0005, 2.0]) == 0"
+check settle_short fails holds "settling_ns([0], [2.0]) >= 0"
+
 # fit of an ideal integrator with a known gain, Ci/Cf and feedback factor
 ideal_steps="dict(vref_node=0.5, reset_dark=0.5004, settled_dark=0.5009, held_dark=0.5010, settled_stair=2.49, held_stair=2.4901, slew_up=25.0, slew_down=45.0, **{k: v for i in range(11) for k, v in ((f'stair_{i}', 0.5 + 0.2 * i), (f'sum_stair_{i}', 0.5 - 0.2 * i / SLOPE), (f'drive_stair_{i}', -0.2 * i * (1 + 2.2 / SLOPE) * 0.995 / 1.002))})"
 fit_of() { holds "(lambda SLOPE: (lambda p, g: $1)(*fit($ideal_steps, {'beta_v': 1 / 2.2, 'ugf_hz': 4e6}, {'ugf_hz': 8e6})))($2)"; }
@@ -66,6 +73,9 @@ check model_gain_1000 model model_gain_1000
 check model_gain_1000_figures table_near "$runs/model_gain_1000.txt" 2.496007984 0 1e-5
 check model_gain_falls model model_gain_falls
 check model_gain_falls_figures table_near "$runs/model_gain_falls.txt" 2.498438613 0.072284 1e-4
+# The ideal model slews at 25 V/us until 1 V is left, then settles with 40 ns: 40 ns plus
+# 40 ln(1000) ns is 316 ns, and the 20 ns bus edge adds a few.
+check model_settling holds "316 <= model_settling(compile_model(Path('$runs')), Path('$cases/model_ideal.params'), Path('$runs')) <= 326"
 check model_garbled fails model model_garbled
 check model_one_gain_point fails model model_one_gain_point
 check model_missing_params fails model model_no_such
