@@ -73,7 +73,7 @@ def noise(source, target):
     axes.loglog(frequency, [d * 1e9 for d in density])
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise (nV/rtHz)")
-    axes.set_title("Output noise density while integrating, tt and 85 C (extracted OTA)")
+    axes.set_title("Output noise while integrating, tt, 85 C (extracted OTA)")
     axes.grid(True, which="both", alpha=0.3)
     save(figure, target)
 
