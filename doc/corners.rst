@@ -136,7 +136,7 @@ Every figure below is from the schematic (leaf netlists from xschem, estimated w
      - 0.71, 0.23
      - 0.55, 0.17
 
-Every block works at every crossing and meets every row that its bench carries. Two figures are worth a note. The reset return at slow_hot_low takes 233 ns, which still ends before the refresh starts in clock 5, 250 ns into reset, but with only 17 ns to spare. The switches lose 1.29 fC at fast_hot_low during the bus-edge dip, against the plan's 0.4 fC. That is the leakage of S_trim, whose body is at vss (see the design notes), and it reaches the output as about 0.65 mV on a full-scale pixel, which is why it stays in signoff/pending.
+Every block works at every crossing and meets every row that its bench carries. Two figures are worth a note. The reset return at slow_hot_low takes 233 ns, which still ends before the refresh starts in clock 5, 250 ns into reset, but with only 17 ns to spare. The switches lost 1.29 fC at fast_hot_low during the bus-edge dip, against the plan's 0.4 fC, most of it S_trim's, whose body is at vss. With S_trim's gate now tied to sum while it is off (see the design notes) the same deck reads 0.48 fC there and 0.49 fC at fast (schematic, run after the table above), nearly all of it S_rst's, about 0.25 mV on a full-scale pixel, and the item stays in signoff/pending.
 
 The whole buffer was also read at fast process, 3.0 V and 85 C, where the PMOS output device and its cascode share 0.5 V at full scale (`signoff sim signoff/gribuf.toml readout --corner fast --at vdd=3.0 --at temp=85`, schematic, before the local loops were compensated). The full-scale pixel reads 1.65 mV low, the dark pixels 0.43 mV high, within the 4 mV of the readout row.
 

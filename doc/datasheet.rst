@@ -27,7 +27,7 @@ The OTA is a folded cascode with a class AB push-pull output. Its input stage is
 
 .. image:: plots/strongarm_schematic.png
 
-The switches are transmission gates with half-size dummies. S_rst's NMOS and its dummy sit in an isolated p-well on sum, and S_trim is a weak NMOS at vref with its body at vss. The trim DAC steers binary-weighted units between the two folding nodes, so that it draws the same current at every code, and a half-step unit adds half a code step during the search. The comparator is a StrongARM latch with a PMOS input pair and a NOR SR latch. Level shifters take every logic output up to vdd.
+The switches are transmission gates with half-size dummies. S_rst's NMOS and its dummy sit in an isolated p-well on sum, and S_trim is a weak NMOS at vref with its body at vss and its gate tied to sum while it is off. The trim DAC steers binary-weighted units between the two folding nodes, so that it draws the same current at every code, and a half-step unit adds half a code step during the search. The comparator is a StrongARM latch with a PMOS input pair and a NOR SR latch. Level shifters take every logic output up to vdd.
 
 Ports
 -----

@@ -138,3 +138,7 @@ The model bench reads the OTA's chord gain from the staircase at each corner. At
 Clock corners set the whole-chip decks' time step
 -------------------------------------------------
 The whole-chip decks drove clk from a pulse source with 1 ns edges. Each of its four corners a clock is a breakpoint, after which ngspice restarts with a small step, so a trim run took 17984 time points for 16.7 us, most of them at clock edges that only the logic sees. The clock is now a 20 MHz sine that crosses vddd/2 at the same time, which the logic's input bridge squares. The trim deck at tt (nominal, schematic leaf cells, extracted OTA) then takes 11022 points and 146 s instead of 194 s of CPU time, and reads the same figures within 1 uV (offset after trim 0.038 mV, before trim 0.524 mV, code 31).
+
+S_trim's gate follows sum when it is off
+----------------------------------------
+With its body at vss, S_trim's NMOS had its gate at vss while its source followed sum to -0.33 V at the bus edge, so it lost about 0.8 fC of the 1.30 fC at fast. Its gate is now driven from trim through a small PMOS when S_trim is on and tied to sum through a small NMOS when it is off (MTGP and MTGN, both gated by trim_b), so at the dip it has no gate drive at all. Its size and on resistance are unchanged, and the tgate_charge deck reads 0.49 fC at fast (schematic). The rest is S_rst's NMOS, which cannot be treated the same way, because its gate moves on every pixel (attempts at DR9's budget, doc/attempts/dr9_leakage.rst).

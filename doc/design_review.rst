@@ -54,8 +54,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
    * - DR9
      - At the bus edge the summing node dips to about -0.33 V and the off switches leak.
      - Risk to readout at fast
-     - The bodies of S_rst and its dummy sit on sum in an isolated p-well, and S_trim is weak. S_trim's body moved to vss for AS1.
-     - benches/blocks/tgate_charge.sp gives 1.30 fC at fast (schematic) against the plan's 0.4 fC, so this is still open and listed. The readout deck at fast reads 1.58 mV worst, within its 4 mV.
+     - The bodies of S_rst and its dummy sit on sum in an isolated p-well, and S_trim is weak. S_trim's body moved to vss for AS1, and its gate now follows sum while it is off.
+     - benches/blocks/tgate_charge.sp gives 0.49 fC at fast (schematic) against the plan's 0.4 fC, nearly all of it S_rst's, so this is still open and listed, with three recorded attempts (doc/attempts/dr9_leakage.rst). The readout deck at fast reads 1.58 mV worst, within its 4 mV.
    * - DR10
      - Sixty trim runs and a fault on the trim row would push CI past 30 minutes.
      - Risk to CI time

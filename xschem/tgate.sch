@@ -79,9 +79,21 @@ T {small: off at 0.5 V anyway} 1260 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1320 -60 0 0 {name=MTN l=0.8u w=0.24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 -90 0 1 {name=l37 lab=vref}
 C {lab_pin.sym} 1340 -30 0 1 {name=l38 lab=sum}
-C {lab_pin.sym} 1300 -60 0 0 {name=l39 lab=trim}
+C {lab_pin.sym} 1300 -60 0 0 {name=l39 lab=trim_gate}
 C {lab_pin.sym} 1340 -60 0 1 {name=l40 lab=vss}
-T {weak: leaks at the dip with its body at vss} 1260 -10 0 0 0.2 0.2 {}
+T {weak, gate held at sum when off} 1260 -10 0 0 0.2 0.2 {}
+T {S_trim gate} 1480 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1520 -300 0 0 {name=MTGP l=0.4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 -330 0 1 {name=l44 lab=trim}
+C {lab_pin.sym} 1540 -270 0 1 {name=l45 lab=trim_gate}
+C {lab_pin.sym} 1500 -300 0 0 {name=l46 lab=trim_b}
+C {lab_pin.sym} 1540 -300 0 1 {name=l47 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 -60 0 0 {name=MTGN l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 -90 0 1 {name=l48 lab=trim_gate}
+C {lab_pin.sym} 1540 -30 0 1 {name=l49 lab=sum}
+C {lab_pin.sym} 1500 -60 0 0 {name=l50 lab=trim_b}
+C {lab_pin.sym} 1540 -60 0 1 {name=l51 lab=vss}
+T {sum is the low rail: no gate drive at the dip} 1460 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 1680 -160 0 0 {name=D1 model=isolbox l=6u w=8u spiceprefix=X}
 C {lab_pin.sym} 1680 -220 0 0 {name=l41 lab=sum}
 C {lab_pin.sym} 1680 -160 0 0 {name=l42 lab=vdd}
