@@ -520,11 +520,14 @@ def main():
     table = commands.add_parser("margin", help="least margin of a loop gain table")
     table.add_argument("table", help="frequency, loop_db and loop_deg, as the probe writes loop.txt")
 
-    arguments = parser.parse_args()
-    action = {"break": command_break, "probe": command_probe, "margin": command_margin,
-              None: command_signoff}[arguments.command]
+    dispatch(parser.parse_args(), {"break": command_break, "probe": command_probe,
+                                   "margin": command_margin, None: command_signoff})
+
+
+def dispatch(arguments, actions):
+    """Runs the sub-command's action, and exits 1 with its message when the bench fails."""
     try:
-        action(arguments)
+        actions[arguments.command](arguments)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

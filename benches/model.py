@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from local_loops import NUMBER, BenchError, printed, run_deck  # noqa: E402
+from local_loops import NUMBER, BenchError, dispatch, printed, run_deck  # noqa: E402
 
 MODEL = ROOT / "model" / "gribuf_model.sv"
 REPLAY = ROOT / "benches" / "model_replay.sv"
@@ -512,14 +512,8 @@ def main():
     inl.add_argument("table")
     report = commands.add_parser("report", help="the linearity record, in reStructuredText")
     report.add_argument("tables", nargs="+", metavar="CORNER=TABLE")
-    arguments = parser.parse_args()
-    action = {"linearity": command_linearity, "inl": command_inl, "report": command_report,
-              None: command_signoff}[arguments.command]
-    try:
-        action(arguments)
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    dispatch(parser.parse_args(), {"linearity": command_linearity, "inl": command_inl,
+                                   "report": command_report, None: command_signoff})
 
 
 if __name__ == "__main__":
