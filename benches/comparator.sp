@@ -46,8 +46,7 @@ while step < 12
   set middle = "$&middle"
   let level = 0.5 + middle/1000
   alter vin dc = $&level
-  * The latch's own edges set the step, so it may grow to 2 ns between clock edges.
-  tran 0.2n 300n 0 2n
+  tran 0.2n 300n
   let last = length(time) - 1
   if v(outp)[last] > v(vdd)[last]/2
     set high = "$middle"

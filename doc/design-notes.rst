@@ -142,3 +142,7 @@ The whole-chip decks drove clk from a pulse source with 1 ns edges. Each of its 
 S_trim's gate follows sum when it is off
 ----------------------------------------
 With its body at vss, S_trim's NMOS had its gate at vss while its source followed sum to -0.33 V at the bus edge, so it lost about 0.8 fC of the 1.30 fC at fast. Its gate is now driven from trim through a small PMOS when S_trim is on and tied to sum through a small NMOS when it is off (MTGP and MTGN, both gated by trim_b), so at the dip it has no gate drive at all. Its size and on resistance are unchanged, and the tgate_charge deck reads 0.49 fC at fast (schematic). The rest is S_rst's NMOS, which cannot be treated the same way, because its gate moves on every pixel (attempts at DR9's budget, doc/attempts/dr9_leakage.rst).
+
+Comparator deck with a longer step
+----------------------------------
+Letting the comparator deck's step grow to 2 ns between clock edges halved its run time and moved three seeds at tt by at most one bisection step. Over the 60 seeds of a CI run, though, three runs at tt stopped with a timestep too small on the clock input of its level shifter, so the deck is back to a step of at most 0.2 ns, which has run every seed so far.
