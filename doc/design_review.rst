@@ -20,7 +20,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The refresh loads the driver gate near the loop's crossover and costs reset phase margin.
      - Breaks pm_reset
      - Refresh through 30 kOhm of rhigh, about 160 ns with the 5.4 pF shifters. Two refresh-only periods at power-up.
-     - pm_reset prints both cases and reports the worse (60.2 deg at slow, with the refresh off 0.8 to 1.0 deg below the refresh on). The startup deck starts from discharged nodes with a 1 us supply ramp (1.58 mV worst pixel, at fast).
+     - pm_reset prints both cases and reports the worse (60.2 deg at slow, with the refresh off 0.8 to 1.0 deg below the refresh on). The startup deck starts from discharged nodes with a 1 us supply ramp (1.57 mV worst pixel, at fast, in the last CI run).
    * - DR3
      - Six MSB-first decisions truncate, leaving up to a whole step.
      - Breaks offset_trimmed
@@ -30,7 +30,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - The comparator sees the residual multiplied by about 75, not by the DC gain.
      - Costs margin on offset_trimmed
      - Comparator offset within 15 mV at every sample.
-     - The trim deck prints the output excursion at the last decision. The comparator deck holds the comparator's offset to 15 mV over 30 seeds at tt and slow (9.87 mV worst). It draws its own samples, so a seed's comparator there is not the one in that seed's trim run.
+     - The trim deck prints the output excursion at the last decision. The comparator deck holds the comparator's offset to 15 mV over 30 seeds at tt and slow (9.83 mV worst). It draws its own samples, so a seed's comparator there is not the one in that seed's trim run.
    * - DR5
      - S_sel opens on the virtual ground with no dummy, leaving about 1 mV on a dark pixel.
      - Breaks readout_typical
@@ -55,12 +55,12 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - At the bus edge the summing node dips to about -0.33 V and the off switches leak.
      - Risk to readout at fast
      - The bodies of S_rst and its dummy sit on sum in an isolated p-well, and S_trim is weak. S_trim's body moved to vss for AS1, and its gate now follows sum while it is off.
-     - benches/blocks/tgate_charge.sp gives 0.49 fC at fast (schematic) against the plan's 0.4 fC, nearly all of it S_rst's, so this is still open and listed, with three recorded attempts (doc/attempts/dr9_leakage.rst). The readout deck at fast reads 1.58 mV worst, within its 4 mV.
+     - benches/blocks/tgate_charge.sp gives 0.49 fC at fast (schematic) against the plan's 0.4 fC, nearly all of it S_rst's, so this is still open and listed, with three recorded attempts (doc/attempts/dr9_leakage.rst). The readout deck at fast reads 1.57 mV worst, within its 4 mV, and the model agrees with the transistors within 0.64 mV there (model bench).
    * - DR10
      - Sixty trim runs and a fault on the trim row would push CI past 30 minutes.
      - Risk to CI time
      - The trim deck runs the 18 us power-up only, and no fault aims at the trim row.
-     - .ci/run prints its run time and each bench's (1585 s on 8 cores in a clean clone, of which the 60 trim runs took 9208 s of run time).
+     - .ci/run prints its run time and each bench's (1418 s on 8 cores in the last clean-clone run, of which the 60 trim runs took 6747 s of run time, once the whole-chip decks' clock became a sine).
    * - R1
      - A PMOS signal device feeding a fixed fold sink subtracts, so the output mirror gets at most the sink current and the peak output current falls to about 128 uA.
      - Breaks reset return
@@ -89,7 +89,7 @@ Before the OTA was drawn, the whole buffer as built was reviewed once more by a 
      - At the reset after a full-scale pixel sum rises to about 2.2 V. S_trim's NMOS had its body on sum in the isolated p-well and its other side on vref, so that junction was forward biased by about 1.7 V, and in silicon it is also the emitter of a vertical NPN.
      - Silicon risk to readout_typical
      - S_trim's body is at vss, outside the well, which leaves only S_rst and its dummy in it.
-     - The readout deck prints the peak of sum at that reset (2.27 V at tt, extracted) and the largest forward bias of any junction in the well. That is S_rst's own drain junction at out, forward biased by up to 0.27 V (slow) for some 27 ns while the reset current flows from sum to out through the switch, and it stays listed in signoff/pending. S_trim's leakage at the bus-edge dip rose from 0.53 to 1.30 fC at fast (tgate_charge), so it was not widened.
+     - The readout deck prints the peak of sum at that reset (2.25 V at tt, extracted) and the largest forward bias of any junction in the well. That is S_rst's own drain junction at out, forward biased by up to 0.26 V (slow) for some 27 ns while the reset current flows from sum to out through the switch, and it stays listed in signoff/pending. S_trim's leakage at the bus-edge dip rose from 0.53 to 1.30 fC at fast (tgate_charge), so it was not widened. Its gate now follows sum while it is off, which leaves 0.49 fC.
    * - AS2
      - Capacitance from inn to out adds to Cf, and the refresh edges in clock 6 land on the edge that opens S_rst, so their coupling into inn is frozen on every pixel.
      - Breaks readout_typical once extracted

@@ -19,43 +19,51 @@ gribuf is the analog video output of an infrared line-sensor readout chip on IHP
 
 ## Results
 
-Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. The schematic column is one `signoff sim signoff/gribuf.toml` of every bench with `--schematic`, in which every block is its xschem netlist. The extracted column is the sign-off run of the last clean-clone CI run of this revision (1585 s for the whole of `.ci/run` on 8 cores), in which the OTA is its drawn layout, extracted by signoff with capacitance only, and the other blocks are their schematics. The OTA's schematic carries no wire loads of its own, and the core's estimates on sum, bus and out stand for the wiring between blocks, which is not drawn. The run time is the longest run of the deck in that CI run, with 8 decks at once on 8 cores.
+Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. The extracted column is the sign-off run of the last clean-clone CI run (1418 s for the whole of `.ci/run` on 8 cores, SIGNOFF PASS for both configurations), in which the OTA is its drawn layout, extracted by signoff with capacitance only, and the other blocks are their schematics. The schematic column is one `signoff sim signoff/gribuf.toml` of every simulated bench with `--schematic` on the same revision, in which every block is its xschem netlist. The model column is the real-number model, fitted at each corner by the model bench in the CI run. The OTA's schematic carries no wire loads of its own, and the core's estimates on sum, bus and out stand for the wiring between blocks, which is not drawn. The run time is the longest run of the bench in the CI run, with 8 at once on 8 cores.
 
-| Row | Limit | Schematic | Extracted OTA | Deck | Run time |
-| --- | --- | --- | --- | --- | --- |
-| readout_typical | 2 mV | 1.01 mV | 1.06 mV | benches/readout.sp | 271 s |
-| readout, every corner | 4 mV | 1.23 mV (fast) | 1.58 mV (fast) | benches/readout.sp | |
-| startup, every corner | 5 mV | 1.23 mV (fast) | 1.58 mV (fast) | benches/startup.sp | 230 s |
-| settling | 1500 ns | 293 ns (fast) | 282 ns (fast) | benches/settle.sp | 76 s |
-| settling_stretch | 1000 ns | 293 ns (fast) | 282 ns (fast) | benches/settle.sp | |
-| reset_return (plan budget, stretch) | 300 ns | 198 ns (fast) | 199 ns (fast) | benches/settle.sp | |
-| peak_current_up (project row) | 1 mA | 1.25 mA (slow) | 1.28 mA (slow) | benches/settle.sp | |
-| peak_current_down (project row) | 1 mA | 3.46 mA (slow) | 3.32 mA (slow) | benches/settle.sp | |
-| pm_reset, refresh on and off | 55 deg | 60.7 deg (slow) | 60.2 deg (slow) | benches/pm_reset.sp | 14 s |
-| pm_integrate | 55 deg | 81.7 deg (tt) | 81.4 deg (tt) | benches/pm_integrate.sp | 7 s |
-| ota_pm_unity, OTA alone (signoff/ota.toml) | 55 deg | 65.2 deg (slow) | 64.7 deg (slow) | benches/ota_loop.sp | 4 s |
-| pm_ncell, pm_pcell, pm_nfold, pm_pfold (project rows) | 45 deg | 60.9, 59.0, 63.4, 51.5 deg | 66.7, 64.5, 65.6, 56.3 deg | benches/local_loops.py | 72 s |
-| offset_trimmed, 30 seeds at tt and slow | 1 mV | 0.29 mV (slow) | 0.45 mV (tt) | benches/trim.sp | 171 s a seed |
-| trim_in_range, 30 seeds at tt and slow | 1 LSB | 17 LSB (tt) | 18 LSB (slow) | benches/trim.sp | |
-| offset_untrimmed (stretch), 30 seeds at tt and slow | 20 mV | 6.29 mV (tt) | 5.98 mV (tt) | benches/trim.sp | |
-| comparator_offset (project row), 30 seeds at tt and slow | 15 mV | 9.87 mV (tt) | 9.87 mV (tt) | benches/comparator.sp | 16 s a seed |
-| half_step (project row) | 0.45 to 0.55 | 0.50 | 0.50 | benches/blocks/dac6_linearity.sp | 2 s |
-| c_inn_out (signoff/ota.toml) | 0.2 fF | no wiring | 0 fF | benches/ota_coupling.py | 1 s |
-| noise, tt at 85 C (estimate) | 200 uV | 166 uV | 163 uV | benches/noise.sp | 7 s |
-| power, codes 0, 32 and 63 | 1000 uW | 788 uW | 791 uW | benches/power.sp | 159 s |
-| power_stretch | 600 uW | 788 uW (not met) | 791 uW (not met) | benches/power.sp | |
-| inl, model_agreement | 0.05 %, 2 mV | not built | not built | | |
-| logic bench, reset test, flow and slack | | not built | not built | | |
+| Row | Limit | Schematic | Extracted OTA | Model | Bench | Run time |
+| --- | --- | --- | --- | --- | --- | --- |
+| readout_typical | 2 mV | 1.03 mV | 1.07 mV | | benches/readout.sp | 204 s |
+| readout, every corner | 4 mV | 1.23 mV (fast) | 1.57 mV (fast) | | benches/readout.sp | |
+| startup, every corner | 5 mV | 1.22 mV (fast) | 1.57 mV (fast) | | benches/startup.sp | 174 s |
+| settling | 1500 ns | 293 ns (fast) | 282 ns (fast) | 365 ns (fast) | benches/settle.sp | 75 s |
+| settling_stretch | 1000 ns | 293 ns (fast) | 282 ns (fast) | 365 ns (fast) | benches/settle.sp | |
+| reset_return (plan budget, stretch) | 300 ns | 197 ns (fast) | 198 ns (fast) | | benches/settle.sp | |
+| peak_current_up (project row) | 1 mA | 1.25 mA (slow) | 1.28 mA (slow) | | benches/settle.sp | |
+| peak_current_down (project row) | 1 mA | 3.46 mA (slow) | 3.32 mA (slow) | | benches/settle.sp | |
+| pm_reset, refresh on and off | 55 deg | 60.7 deg (slow) | 60.2 deg (slow) | | benches/pm_reset.sp | 14 s |
+| pm_integrate | 55 deg | 81.7 deg (tt) | 81.4 deg (tt) | | benches/pm_integrate.sp | 9 s |
+| ota_pm_unity, OTA alone (signoff/ota.toml) | 55 deg | 65.2 deg (slow) | 64.7 deg (slow) | | benches/ota_loop.sp | 3 s |
+| pm_ncell, pm_pcell, pm_nfold, pm_pfold (project rows) | 45 deg | 60.9, 59.0, 63.4, 51.5 deg | 66.7, 64.5, 65.6, 56.3 deg | | benches/local_loops.py | 59 s |
+| offset_trimmed, 30 seeds at tt and slow | 1 mV | 0.40 mV (slow) | 0.29 mV (tt) | | benches/trim.sp | 130 s a seed |
+| trim_in_range, 30 seeds at tt and slow | 1 LSB | 18 LSB (tt) | 18 LSB (slow) | | benches/trim.sp | |
+| offset_untrimmed (stretch), 30 seeds at tt and slow | 20 mV | 6.34 mV (tt) | 5.97 mV (tt) | | benches/trim.sp | |
+| comparator_offset (project row), 30 seeds at tt and slow | 15 mV | 9.83 mV (tt) | 9.83 mV (tt) | | benches/comparator.sp | 12 s a seed |
+| half_step (project row) | 0.45 to 0.55 | 0.50 | 0.50 | | benches/blocks/dac6_linearity.sp | 2 s |
+| c_inn_out (signoff/ota.toml) | 0.2 fF | no wiring | 0 fF | | benches/ota_coupling.py | 1 s |
+| noise, tt at 85 C (estimate) | 200 uV | 166 uV | 163 uV | | benches/noise.sp | 4 s |
+| power, codes 0, 32 and 63 | 1000 uW | 788 uW | 791 uW | | benches/power.sp | 132 s |
+| power_stretch | 600 uW | 788 uW (not met) | 791 uW (not met) | | benches/power.sp | |
+| inl, over 21 levels | 0.05 % | 0.036 % (fast, model) | | 0.033 % (fast) | benches/model.py | 80 s |
+| model_agreement, four pixels | 2 mV | 0.71 mV (fast, model) | | 0.64 mV (fast) | benches/model.py | |
 
-The noise figure is the integrating .noise (97 uV), the OTA noise frozen at reset (106 uV) and the reset kT/C (77 uV) added in quadrature, on the extracted OTA. It is an estimate, because ngspice has no periodic noise analysis. The drawn OTA passes DRC and LVS in signoff/ota.toml, takes 19024 um2 and adds 664 fF of wiring capacitance. The corner crossings and the spread over mismatch are recorded in doc/corners.rst.
+| Logic row | Limit | Figure | Bench | Run time |
+| --- | --- | --- | --- | --- |
+| logic_bench | 0 checks | 0 of 2925 checks failed | benches/logic.sh (tb/gribuf_tb.sv) | 2 s with the reset test |
+| logic_reset | 0 outputs | 0 outputs unknown | benches/logic.sh (tb/gribuf_reset_tb.sv) | |
+| flow_violations | 0 | 0 | flow/run.sh | 125 s |
+| slack_setup_slow, slack_hold_slow | 0 ns | 9.49 ns, 0.30 ns | flow/run.sh | |
+| slack_setup_fast, slack_hold_fast | 0 ns | 9.79 ns, 0.13 ns | flow/run.sh | |
+
+The model column of inl and model_agreement is the model fitted to the core with the extracted OTA, and the schematic column the same model fitted to the schematic. The model's settling time is that of its single-pole loop with the measured slew rates, so it reads about a quarter slower than the transistors. The noise figure is the integrating .noise (97 uV), the OTA noise frozen at reset (106 uV) and the reset kT/C (77 uV) added in quadrature, on the extracted OTA. It is an estimate, because ngspice has no periodic noise analysis. The drawn OTA passes DRC and LVS in signoff/ota.toml, takes 19024 um2 and adds 664 fF of wiring capacitance. The logic takes 173 standard cells on 7065 um2 of core in the stock flow. All four planted faults (two in circuits, one in the layout, one in the logic) were caught in the CI run. The corner crossings and the spread over mismatch are recorded in doc/corners.rst, and the model's INL over 201 levels in doc/linearity.rst. Three items stay unmet after three recorded attempts each (doc/attempts/): the stretch power, the plan's leakage budget at the bus-edge dip, and a forward-biased junction in the summing node's well. signoff/pending gives each with its best figure.
 
 ![Readout at tt](doc/plots/readout.png)
 
-The plot (`make plots`, from benches/blocks/readout_wave.sp at tt, schematic) shows the full-scale, dark, half-scale and dark pixels of the readout deck after ready rises. At the reset after the full-scale pixel the output undershoots to 0.15 V, below 0.3 V for some 28 ns, while the class AB stage pulls the 47 pF down, and at the full-scale bus edge the summing node dips to -0.28 V.
+The plot (`make plots`, from benches/blocks/readout_wave.sp at tt, schematic) shows the full-scale, dark, half-scale and dark pixels of the readout deck after ready rises. At the reset after the full-scale pixel the output undershoots while the class AB stage pulls the 47 pF down, and at the full-scale bus edge the summing node dips below ground.
 
 ![OTA layout](doc/plots/ota_layout.png)
 
-The layout plot (`make plots`, from build/layout/ota.gds, drawn with the klayout module of $PYTHON_EXE; the readout plot needs matplotlib) shows the drawn OTA: the two level-shifter capacitors at the top, the class AB cells and output devices below them, and the compensation capacitors outside the supply risers.
+The layout plot (`make plots`, from build/layout/ota.gds, drawn with the klayout module of $PYTHON_EXE) shows the drawn OTA: the two level-shifter capacitors at the top, the class AB cells and output devices below them, and the compensation capacitors outside the supply risers. The datasheet (doc/datasheet.rst) has the rest of the curves and the schematics.
 
 ## Use
 
@@ -66,11 +74,11 @@ make all && signoff sim signoff/gribuf.toml readout --corner tt     # reads pixe
 make test                                                          # the project's tests
 ```
 
-The first builds the leaf netlists from the schematics and the logic for d_cosim, then reads a full-scale, a dark and a half-scale pixel after the power-up trim and prints each pixel's error. The second runs the tests of the loop-gain probe, the run-time report of CI, the logic's Icarus bench and the checks of bad input, and ends with a line `tests: N passed, M failed`.
+The first builds the leaf netlists from the schematics, the OTA's layout and the logic for d_cosim, then reads a full-scale, a dark and a half-scale pixel after the power-up trim and prints each pixel's error. The second runs the tests of the project's own measurements (loop probe, local loops, couplings, the model bench, the flow's reports, the logic bench's script and the run-time report of CI), the logic bench and reset test, and the checks of bad input, and ends with a line `tests: N passed, M failed`.
 
-Block decks (benches/blocks/) run by hand through benches/blocks.toml, which has the specification's corners and the crossings of its ranges, as in `signoff sim benches/blocks.toml tgate_charge --corner slow` or `make block DECK=benches/blocks/tgate_charge.sp CORNER=slow`. `make crossings` runs the block and loop decks once at each crossing corner and keeps every log under build/crossings. `make mismatch` runs the settle and power decks over 30 seeds at tt and slow with the drawn OTA, and `make layout` draws the OTA into build/layout/ota.gds.
+Block decks (benches/blocks/) run by hand through benches/blocks.toml, which has the specification's corners and the crossings of its ranges, as in `signoff sim benches/blocks.toml tgate_charge --corner slow` or `make block DECK=benches/blocks/tgate_charge.sp CORNER=slow`. `make crossings` runs the block and loop decks once at each crossing corner and keeps every log under build/crossings. `make mismatch` runs the settle and power decks over 30 seeds at tt and slow with the drawn OTA. `make linearity` fits the model at the three corners and reads it over 201 levels into doc/linearity.rst, and `make plots` draws the datasheet's curves from simulations at tt (it needs matplotlib and ImageMagick's magick).
 
-The project needs `signoff`, the sign-off command of this machine. `signoff run signoff/gribuf.toml` runs every bench at the typical, slow and fast corners and over the mismatch samples, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. signoff/ota.toml signs off the drawn OTA alone (DRC, LVS, extraction and its loop at unity feedback) and ends with SIGNOFF PASS. signoff/gribuf.toml ends with SIGNOFF OPEN, because the model, the logic's bench and flow, and two of the four planted faults are not built yet, and signoff/pending lists each of them with every other item that is not met. CI (`.ci/run`) builds everything, runs `make test`, runs signoff on each configuration in signoff/, prints the run time of each bench from its run folders, and prints signoff/pending.
+The project needs `signoff`, the sign-off command of this machine. `signoff run signoff/gribuf.toml` runs every bench at the typical, slow and fast corners and over the mismatch samples, holds each figure to the specification and checks that each planted fault is caught. Only a last line of SIGNOFF PASS is signed off. signoff/ota.toml signs off the drawn OTA alone (DRC, LVS, extraction and its loop at unity feedback). Both end with SIGNOFF PASS in the CI run. signoff/pending lists every item that is not met, with its reason. CI (`.ci/run`) builds everything, runs `make test`, runs signoff on each configuration in signoff/, prints the run time of each bench from its run folders, and prints signoff/pending.
 
 ## Ports
 
@@ -97,9 +105,11 @@ The bus must be held at its dark level while ready is low, because an edge on a 
 | --- | --- |
 | xschem/ | leaf cells: ota, bias, tgate, dac6, strongarm, lsup, lsdn |
 | spice/ | gribuf_core.spice and the top gribuf.spice, written by hand |
-| rtl/, tb/ | the sequencer and trim search, and its Icarus bench |
+| rtl/, tb/ | the sequencer and trim search, the logic bench around the model and the reset test |
+| model/ | the real-number model of the buffer |
+| flow/ | the stock OpenROAD flow for the logic, as one script with its configuration and constraints |
 | benches/ | signoff decks and command benches, block decks under benches/blocks/, and the configurations for hand runs (blocks.toml with the crossing corners, mismatch.toml) |
 | layout/ | the OTA's layout, drawn by a Magic Tcl script from the kit's device generators |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | datasheet, design review, design notes, corners record, plots |
+| doc/ | datasheet, design review, design notes, corners and linearity records, attempts at the unmet items, plots |
 | tests/ | tests, their cases and the planted faults |
