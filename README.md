@@ -67,7 +67,7 @@ The layout plot (`make plots`, from build/layout/ota.gds, drawn with the klayout
 
 ## Use
 
-Two commands do all set-up on a fresh machine with the tools of this kind installed (ngspice 45, xschem, Icarus Verilog, the ihp-sg13g2 kit under PDK_ROOT):
+Two commands do all set-up on a fresh machine with the tools of this kind installed (ngspice 45, xschem, Icarus Verilog, Magic, OpenROAD with its flow scripts under FLOW_HOME, and the ihp-sg13g2 kit under PDK_ROOT):
 
 ```
 make all && signoff sim signoff/gribuf.toml readout --corner tt     # reads pixels at the typical corner
