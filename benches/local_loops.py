@@ -373,9 +373,9 @@ def printed(text, names, source):
     """Each name's value, printed exactly once as 'name = number'."""
     figures = {}
     for name in names:
-        values = re.findall(rf"^{name} = ({NUMBER})\s*$", text, re.MULTILINE)
+        values = re.findall(rf"^{re.escape(name)} = ({NUMBER})\s*$", text, re.MULTILINE)
         if len(values) != 1:
-            raise BenchError(f"no {name} in {source}")
+            raise BenchError(f"{len(values)} values of {name} in {source}, not one")
         figures[name] = float(values[0])
     return figures
 

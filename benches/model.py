@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from local_loops import NUMBER, BenchError, dispatch, printed, run_deck  # noqa: E402
+from local_loops import BenchError, dispatch, printed, run_deck  # noqa: E402
 
 MODEL = ROOT / "model" / "gribuf_model.sv"
 REPLAY = ROOT / "benches" / "model_replay.sv"
@@ -203,17 +203,6 @@ def largest_difference(model, transistors, names):
     return 1e3 * max(differences)
 
 
-def read_samples(text, names, source):
-    """Values printed as 'name = number' by the replay, each exactly once."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)} = ({NUMBER})\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise BenchError(f"{source}: {len(found)} values of {name}")
-        values[name] = float(found[0])
-    return values
-
-
 # transistor decks
 
 def kit_free(path):
@@ -351,7 +340,7 @@ def replay(vvp, params, schedule, folder, name):
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"FATAL|ERROR|error", result.stdout + result.stderr):
         raise BenchError(f"the model's replay failed, see {folder / name}.log")
-    return read_samples(result.stdout, [name for _, name in schedule.samples], folder / f"{name}.log")
+    return printed(result.stdout, [name for _, name in schedule.samples], folder / f"{name}.log")
 
 
 def settling_ns(times, values, band=1e-3):

@@ -49,7 +49,7 @@ check inl_short_span fails holds "inl_percent([0.05 * i for i in range(21)], [0.
 check agree_worst_first holds "abs(largest_difference({'a': 1.0, 'b': 2.0}, {'a': 1.003, 'b': 2.001}, ['a', 'b']) - 3.0) < 1e-9"
 check agree_worst_last holds "abs(largest_difference({'a': 1.0, 'b': 2.0}, {'a': 1.001, 'b': 1.997}, ['a', 'b']) - 3.0) < 1e-9"
 check agree_missing fails holds "largest_difference({'a': 1.0}, {'a': 1.0, 'b': 2.0}, ['a', 'b']) >= 0"
-check samples_doubled fails holds "read_samples(open('$cases/model_held_doubled.log').read(), ['held_full'], 'log')"
+check samples_doubled fails holds "printed(open('$cases/model_held_doubled.log').read(), ['held_full'], 'log')"
 
 # settling time of a known trace, its last exit from the band, and a short trace
 check settle_known holds "settling_ns([0, 1, 2, 3, 4, 5], [0.0, 1.0, 1.5, 2.002, 1.9995, 2.0]) == 3"
