@@ -341,7 +341,7 @@ The INL of the model over 201 levels at each corner (make linearity). The OTA's 
 Logic
 -----
 
-The sequencer and trim search (rtl/gribuf_ctrl.sv) go through the kit's stock OpenROAD flow by flow/run.sh at 20 MHz, timed at the flow's slow and fast Liberty corners with a 5 % derate. It takes 173 standard cells, fill excluded (27 flops, 21 port buffers and 6 clock-tree cells among them), on a core of 7065 um2 at 35 % utilisation. It routes with no violation, counting the detailed router's DRC, the antenna check and the kit's KLayout DRC deck without its density rules, which are met at chip level. The worst slacks are 9.49 ns setup and 0.30 ns hold at the slow corner and 9.79 ns setup and 0.13 ns hold at the fast corner, with the flow's extracted parasitics (flow bench, CI run). Around the model, the logic bench makes 2925 checks of the phase timing, the power-up sequence, the trim search over the whole range in both signs and pixels read end to end, and none fails. The reset test, with rst_n asserted at time zero, in a trim period and in a pixel, finds no unknown output.
+The sequencer and trim search (rtl/gribuf_ctrl.sv) go through the kit's stock OpenROAD flow by flow/run.sh at 20 MHz, timed at the flow's slow and fast Liberty corners with a 5 % derate. It takes 173 standard cells, fill excluded (27 flops, 21 port buffers and 6 clock-tree cells among them), on a core of 7065 um2 at 35 % utilisation. It routes with no violation, counting the detailed router's DRC, the antenna check and the kit's KLayout DRC deck without its density rules, which apply to the filled die rather than to a block. The worst slacks are 9.49 ns setup and 0.30 ns hold at the slow corner and 9.79 ns setup and 0.13 ns hold at the fast corner, with the flow's extracted parasitics (flow bench, CI run). Around the model, the logic bench makes 2925 checks of the phase timing, the power-up sequence, the trim search over the whole range in both signs and pixels read end to end, and none fails. The reset test, with rst_n asserted at time zero, in a trim period and in a pixel, finds no unknown output.
 
 Layout
 ------

@@ -19,39 +19,39 @@ gribuf is the analog video output of an infrared line-sensor readout chip on IHP
 
 ## Results
 
-Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. The extracted column is the sign-off run of the last clean-clone CI run (1418 s for the whole of `.ci/run` on 8 cores, SIGNOFF PASS for both configurations), in which the OTA is its drawn layout, extracted by signoff with capacitance only, and the other blocks are their schematics. The schematic column is one `signoff sim signoff/gribuf.toml` of every simulated bench with `--schematic` on the same revision, in which every block is its xschem netlist. The model column is the real-number model, fitted at each corner by the model bench in the CI run. The OTA's schematic carries no wire loads of its own, and the core's estimates on sum, bus and out stand for the wiring between blocks, which is not drawn. The run time is the longest run of the bench in the CI run, with 8 at once on 8 cores.
+Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. The extracted column is the sign-off run of the last clean-clone CI run (1426 s for the whole of `.ci/run` on 8 cores, SIGNOFF PASS for both configurations), in which the OTA is its drawn layout, extracted by signoff with capacitance only, and the other blocks are their schematics. The schematic column is one `signoff sim signoff/gribuf.toml` of every simulated bench with `--schematic` on the same revision, in which every block is its xschem netlist. The model column is the real-number model, fitted at each corner by the model bench in the CI run. The OTA's schematic carries no wire loads of its own, and the core's estimates on sum, bus and out stand for the wiring between blocks, which is not drawn. The run time is the longest run of the bench in the CI run, with 8 at once on 8 cores.
 
 | Row | Limit | Schematic | Extracted OTA | Model | Bench | Run time |
 | --- | --- | --- | --- | --- | --- | --- |
-| readout_typical | 2 mV | 1.03 mV | 1.07 mV | | benches/readout.sp | 204 s |
+| readout_typical | 2 mV | 1.03 mV | 1.07 mV | | benches/readout.sp | 208 s |
 | readout, every corner | 4 mV | 1.23 mV (fast) | 1.57 mV (fast) | | benches/readout.sp | |
-| startup, every corner | 5 mV | 1.22 mV (fast) | 1.57 mV (fast) | | benches/startup.sp | 174 s |
-| settling | 1500 ns | 293 ns (fast) | 282 ns (fast) | 365 ns (fast) | benches/settle.sp | 75 s |
+| startup, every corner | 5 mV | 1.22 mV (fast) | 1.57 mV (fast) | | benches/startup.sp | 179 s |
+| settling | 1500 ns | 293 ns (fast) | 282 ns (fast) | 365 ns (fast) | benches/settle.sp | 72 s |
 | settling_stretch | 1000 ns | 293 ns (fast) | 282 ns (fast) | 365 ns (fast) | benches/settle.sp | |
 | reset_return (plan budget, stretch) | 300 ns | 197 ns (fast) | 198 ns (fast) | | benches/settle.sp | |
 | peak_current_up (project row) | 1 mA | 1.25 mA (slow) | 1.28 mA (slow) | | benches/settle.sp | |
 | peak_current_down (project row) | 1 mA | 3.46 mA (slow) | 3.32 mA (slow) | | benches/settle.sp | |
-| pm_reset, refresh on and off | 55 deg | 60.7 deg (slow) | 60.2 deg (slow) | | benches/pm_reset.sp | 14 s |
-| pm_integrate | 55 deg | 81.7 deg (tt) | 81.4 deg (tt) | | benches/pm_integrate.sp | 9 s |
+| pm_reset, refresh on and off | 55 deg | 60.7 deg (slow) | 60.2 deg (slow) | | benches/pm_reset.sp | 9 s |
+| pm_integrate | 55 deg | 81.7 deg (tt) | 81.4 deg (tt) | | benches/pm_integrate.sp | 6 s |
 | ota_pm_unity, OTA alone (signoff/ota.toml) | 55 deg | 65.2 deg (slow) | 64.7 deg (slow) | | benches/ota_loop.sp | 3 s |
-| pm_ncell, pm_pcell, pm_nfold, pm_pfold (project rows) | 45 deg | 60.9, 59.0, 63.4, 51.5 deg | 66.7, 64.5, 65.6, 56.3 deg | | benches/local_loops.py | 59 s |
-| offset_trimmed, 30 seeds at tt and slow | 1 mV | 0.40 mV (slow) | 0.29 mV (tt) | | benches/trim.sp | 130 s a seed |
+| pm_ncell, pm_pcell, pm_nfold, pm_pfold (project rows) | 45 deg | 60.9, 59.0, 63.4, 51.5 deg | 66.7, 64.5, 65.6, 56.3 deg | | benches/local_loops.py | 64 s |
+| offset_trimmed, 30 seeds at tt and slow | 1 mV | 0.40 mV (slow) | 0.29 mV (tt) | | benches/trim.sp | 121 s a seed |
 | trim_in_range, 30 seeds at tt and slow | 1 LSB | 18 LSB (tt) | 18 LSB (slow) | | benches/trim.sp | |
 | offset_untrimmed (stretch), 30 seeds at tt and slow | 20 mV | 6.34 mV (tt) | 5.97 mV (tt) | | benches/trim.sp | |
-| comparator_offset (project row), 30 seeds at tt and slow | 15 mV | 9.83 mV (tt) | 9.83 mV (tt) | | benches/comparator.sp | 12 s a seed |
+| comparator_offset (project row), 30 seeds at tt and slow | 15 mV | 9.83 mV (tt) | 9.83 mV (tt) | | benches/comparator.sp | 14 s a seed |
 | half_step (project row) | 0.45 to 0.55 | 0.50 | 0.50 | | benches/blocks/dac6_linearity.sp | 2 s |
 | c_inn_out (signoff/ota.toml) | 0.2 fF | no wiring | 0 fF | | benches/ota_coupling.py | 1 s |
 | noise, tt at 85 C (estimate) | 200 uV | 166 uV | 163 uV | | benches/noise.sp | 4 s |
-| power, codes 0, 32 and 63 | 1000 uW | 788 uW | 791 uW | | benches/power.sp | 132 s |
+| power, codes 0, 32 and 63 | 1000 uW | 788 uW | 791 uW | | benches/power.sp | 136 s |
 | power_stretch | 600 uW | 788 uW (not met) | 791 uW (not met) | | benches/power.sp | |
-| inl, over 21 levels | 0.05 % | 0.036 % (fast, model) | | 0.033 % (fast) | benches/model.py | 80 s |
+| inl, over 21 levels | 0.05 % | 0.036 % (fast, model) | | 0.033 % (fast) | benches/model.py | 84 s |
 | model_agreement, four pixels | 2 mV | 0.71 mV (fast, model) | | 0.64 mV (fast) | benches/model.py | |
 
 | Logic row | Limit | Figure | Bench | Run time |
 | --- | --- | --- | --- | --- |
 | logic_bench | 0 checks | 0 of 2925 checks failed | benches/logic.sh (tb/gribuf_tb.sv) | 2 s with the reset test |
 | logic_reset | 0 outputs | 0 outputs unknown | benches/logic.sh (tb/gribuf_reset_tb.sv) | |
-| flow_violations | 0 | 0 | flow/run.sh | 125 s |
+| flow_violations | 0 | 0 | flow/run.sh | 119 s |
 | slack_setup_slow, slack_hold_slow | 0 ns | 9.49 ns, 0.30 ns | flow/run.sh | |
 | slack_setup_fast, slack_hold_fast | 0 ns | 9.79 ns, 0.13 ns | flow/run.sh | |
 
