@@ -342,7 +342,7 @@ STEPPING = re.compile(r"^Warning: (Dynamic gmin|True gmin|source) stepping faile
 
 
 def run_deck(deck, folder):
-    """Runs one deck in folder on one thread; returns its log's lines and any notes."""
+    """Runs one deck in folder on one thread; returns its log's text and any notes."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ)

@@ -163,11 +163,16 @@ def agreement_schedule():
     return schedule
 
 
+def linearity_steps(levels):
+    """Far-plate steps from dark to full scale, evenly spaced."""
+    return [-SPAN * index / (levels - 1) for index in range(levels)]
+
+
 def linearity_schedule(levels):
     schedule = Schedule()
     schedule.power_up()
-    for index in range(levels):
-        schedule.pixel(-SPAN * index / (levels - 1), f"level{index}")
+    for index, step in enumerate(linearity_steps(levels)):
+        schedule.pixel(step, f"level{index}")
     return schedule
 
 
@@ -280,8 +285,8 @@ def loop_deck(deck, header, netlist, extra):
 
 # fitting
 
-def fit(steps, integrate, reset):
-    """Model parameters from the staircase deck and the two loop probes."""
+def fit(steps, integrate, reset, vdd):
+    """Model parameters from the staircase deck and the two loop probes, at supply vdd."""
     vref = steps["vref_node"]
     node = lambda name: steps[f"sum_{name}"]
     base, base_sum = steps["stair_0"], node("stair_0")
@@ -294,7 +299,7 @@ def fit(steps, integrate, reset):
     ratio = (total * (top_sum - base_sum) - (top - base)) / plate
     params = {
         "vref": vref,
-        "vdd": float(os.environ.get("SIGNOFF_VDD", "3.3")),
+        "vdd": vdd,
         "ratio": ratio,
         "node_ratio": total - 1.0 - ratio,
         "offset_mv": 1e3 * (steps["reset_dark"] - vref),
@@ -368,7 +373,7 @@ def model_settling(vvp, params, folder):
 def model_inl(vvp, params, folder, levels):
     schedule = linearity_schedule(levels)
     held = replay(vvp, params, schedule, folder, f"linearity_{levels}")
-    steps = [-SPAN * index / (levels - 1) for index in range(levels)]
+    steps = linearity_steps(levels)
     outputs = [held[f"held_level{index}"] for index in range(levels)]
     return inl_percent([-step for step in steps], outputs), steps, outputs
 
@@ -376,7 +381,7 @@ def model_inl(vvp, params, folder, levels):
 # sub-commands
 
 def command_signoff(_):
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(variable):
             raise BenchError(f"{variable} is not set; run this bench through signoff")
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -402,7 +407,7 @@ def command_signoff(_):
     text, _ = run_deck(loop_deck("pm_reset.sp", header, netlist, ["print ugf_hz"]), folder / "fit_reset")
     reset = printed(text, ["ugf_hz"], folder / "fit_reset" / "run.log")
 
-    params, gains = fit(steps, integrate, reset)
+    params, gains = fit(steps, integrate, reset, float(os.environ["SIGNOFF_VDD"]))
     params_file = folder / "gribuf_model.params"
     write_params(params_file, params, gains)
     for name, value in params.items():

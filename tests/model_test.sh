@@ -59,11 +59,12 @@ check settle_short fails holds "settling_ns([0], [2.0]) >= 0"
 
 # fit of an ideal integrator with a known gain, Ci/Cf and feedback factor
 ideal_steps="dict(vref_node=0.5, reset_dark=0.5004, settled_dark=0.5009, held_dark=0.5010, settled_stair=2.49, held_stair=2.4901, slew_up=25.0, slew_down=45.0, **{k: v for i in range(11) for k, v in ((f'stair_{i}', 0.5 + 0.2 * i), (f'sum_stair_{i}', 0.5 - 0.2 * i / SLOPE), (f'drive_stair_{i}', -0.2 * i * (1 + 2.2 / SLOPE) * 0.995 / 1.002))})"
-fit_of() { holds "(lambda SLOPE: (lambda p, g: $1)(*fit($ideal_steps, {'beta_v': 1 / 2.2, 'ugf_hz': 4e6}, {'ugf_hz': 8e6})))($2)"; }
+fit_of() { holds "(lambda SLOPE: (lambda p, g: $1)(*fit($ideal_steps, {'beta_v': 1 / 2.2, 'ugf_hz': 4e6}, {'ugf_hz': 8e6}, 3.3)))($2)"; }
 check fit_gain fit_of "all(abs(a - 2000) < 1e-6 for _, a in g)" 2000
 check fit_ratio fit_of "abs(p['ratio'] - 1.002 / 0.995) < 1e-9 and abs(p['node_ratio'] - (1.2 - 1.002 / 0.995)) < 1e-9" 2000
 check fit_offset fit_of "abs(p['offset_mv'] - 0.4) < 1e-9 and abs(p['pedestal_rst'] - 0.0005) < 1e-9" 2000
 check fit_tau fit_of "abs(p['tau_ns'] - 39.7887) < 1e-3 and abs(p['tau_reset_ns'] - 19.8944) < 1e-3" 2000
+check fit_supply fit_of "p['vdd'] == 3.3" 2000
 check fit_sum_rising fails fit_of "True" -2000
 
 # the model against its own equations
