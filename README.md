@@ -19,7 +19,7 @@ gribuf is the analog video output of an infrared line-sensor readout chip on IHP
 
 ## Results
 
-Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. The extracted column is the sign-off run of the last clean-clone CI run (1426 s for the whole of `.ci/run` on 8 cores, SIGNOFF PASS for both configurations), in which the OTA is its drawn layout, extracted by signoff with capacitance only, and the other blocks are their schematics. The schematic column is one `signoff sim signoff/gribuf.toml` of every simulated bench with `--schematic` on the same revision, in which every block is its xschem netlist. The model column is the real-number model, fitted at each corner by the model bench in the CI run. The OTA's schematic carries no wire loads of its own, and the core's estimates on sum, bus and out stand for the wiring between blocks, which is not drawn. The run time is the longest run of the bench in the CI run, with 8 at once on 8 cores.
+Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. The extracted column is the sign-off run of the last clean-clone CI run (1547 s for the whole of `.ci/run` on 8 cores in the last run and 1426 s in the one before it on the same figures, SIGNOFF PASS for both configurations), in which the OTA is its drawn layout, extracted by signoff with capacitance only, and the other blocks are their schematics. The schematic column is one `signoff sim signoff/gribuf.toml` of every simulated bench with `--schematic` on the same revision, in which every block is its xschem netlist. The model column is the real-number model, fitted at each corner by the model bench in the CI run. The OTA's schematic carries no wire loads of its own, and the core's estimates on sum, bus and out stand for the wiring between blocks, which is not drawn. The run time is the longest run of the bench in the 1426 s CI run, with 8 at once on 8 cores.
 
 | Row | Limit | Schematic | Extracted OTA | Model | Bench | Run time |
 | --- | --- | --- | --- | --- | --- | --- |
