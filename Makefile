@@ -30,6 +30,15 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | kit
 	HOME=$(abspath $(BUILD)/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
+	@if [ -f spice/loads/$*.spice ]; then \
+	    awk -v loads=spice/loads/$*.spice '/^\.ends/ { while ((getline line < loads) > 0) print line; found = 1 } { print } \
+	        END { exit !found }' $@ > $@.loaded && mv $@.loaded $@ || { echo "error: no .ends in $@"; rm -f $@ $@.loaded; exit 1; }; \
+	fi
+
+# Cells not yet drawn carry estimated internal wire loads, which go inside the subcircuit. A drawn
+# cell loses its file here, since its extraction has the real ones.
+LOADED := $(basename $(notdir $(wildcard spice/loads/*.spice)))
+$(LOADED:%=$(BUILD)/xschem/%.spice): $(BUILD)/xschem/%.spice: spice/loads/%.spice
 
 rtl: $(BUILD)/rtl/gribuf_ctrl.vvp
 

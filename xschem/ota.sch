@@ -38,13 +38,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 600 420 0 1 {name=MPCOPY l=2u w=2u ng=1 m=1 model
 T {quarter copy} 575 456 0 1 0.2 0.2 {}
 C {lab_pin.sym} 620 100 0 1 {name=l3 lab=vbp}
 C {lab_wire.sym} 500 280 0 0 {name=l4 lab=w_p}
-C {sg13g2_pr/sg13_hv_pmos.sym} 750 260 0 0 {name=MP1 l=0.5u w=120u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 260 0 0 {name=MP1 l=0.5u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {loop device, held at 12 uA,
 wide for gm/Id near 20} 775 296 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 990 260 0 0 {name=MP2 l=0.5u w=120u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 990 260 0 0 {name=MP2 l=0.5u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {signal device,
 same as the loop device} 1015 296 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 420 0 0 {name=MPSENSE l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 420 0 0 {name=MPSENSE l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {senses the loop
 device, 4 to 1} 775 456 0 0 0.2 0.2 {}
 C {lab_pin.sym} 730 260 0 0 {name=l5 lab=inp}
@@ -64,7 +64,7 @@ the cascode} 1525 136 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 260 0 0 {name=MPCAS l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {fold cascode at
 constant 4.5 uA} 1525 296 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 420 0 0 {name=MPSINK l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 420 0 0 {name=MPSINK l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {fold sink, same as the N side} 1525 456 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 100 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 1480 260 0 0 {name=l10 lab=vcn}
@@ -87,10 +87,10 @@ as gn's own load does for the N fold} 1415 380 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 100 0 0 {name=MPODIODE l=1u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {PMOS output mirror
 input, short for a fast dp} 2225 136 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 260 0 0 {name=MPMCAS l=0.5u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 260 0 0 {name=MPMCAS l=0.5u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {holds the copy at the sink's
 drain, wide for 1 mA up} 2225 296 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 420 0 0 {name=MPMIRROR l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 420 0 0 {name=MPMIRROR l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {copies the sink
 current up} 2225 456 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2180 260 0 0 {name=l16 lab=vcn}
@@ -107,10 +107,10 @@ T {refresh switch} 2555 366 0 1 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2600 450 0 0 {name=RPRFSH w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {30 kOhm, 160 ns
 with the shifter} 2570 430 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 100 0 0 {name=MPOUT l=1u w=72u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 100 0 0 {name=MPOUT l=1u w=72u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {6x the diode: lower Gm,
 higher mirror pole} 2925 136 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 260 0 0 {name=MPOCAS l=1u w=120u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 260 0 0 {name=MPOCAS l=1u w=120u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {output cascode, 1 mA at slow,
 gate load on the mirror pole} 2925 296 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2560 330 0 0 {name=l21 lab=rfsh_b}
@@ -141,13 +141,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 600 1180 0 1 {name=MNCOPY l=2u w=2u ng=1 m=1 mode
 T {quarter copy} 575 1216 0 1 0.2 0.2 {}
 C {lab_pin.sym} 620 860 0 1 {name=l30 lab=vbp}
 C {lab_wire.sym} 500 1040 0 0 {name=l31 lab=w_n}
-C {sg13g2_pr/sg13_hv_pmos.sym} 750 1020 0 0 {name=MN1 l=0.5u w=120u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 750 1020 0 0 {name=MN1 l=0.5u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {loop device, held at 12 uA,
 wide for gm/Id near 20} 775 1056 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 990 1020 0 0 {name=MN2 l=0.5u w=120u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 990 1020 0 0 {name=MN2 l=0.5u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {signal device,
 same as the loop device} 1015 1056 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 1180 0 0 {name=MNSENSE l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 1180 0 0 {name=MNSENSE l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {senses the loop
 device, 4 to 1} 775 1216 0 0 0.2 0.2 {}
 C {lab_pin.sym} 730 1020 0 0 {name=l32 lab=inn}
@@ -167,7 +167,7 @@ the cascode} 1525 896 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1020 0 0 {name=MNCAS l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {fold cascode at
 constant 4.5 uA} 1525 1056 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1180 0 0 {name=MNSINK l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1180 0 0 {name=MNSINK l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {fold sink, output mirror
 input, short for a fast gn} 1525 1216 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 860 0 0 {name=l36 lab=vbp}
@@ -194,10 +194,10 @@ T {refresh switch} 2555 986 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 1070 2 1 {name=CNSHIFT model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 T {level shifter, 5.4 pF,
 keeps the drain coupling small} 2690 1065 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1020 0 0 {name=MNOCAS l=1u w=72u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1020 0 0 {name=MNOCAS l=1u w=72u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {output cascode, 1 mA at slow,
 gate load on the mirror pole} 2925 1056 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1180 0 0 {name=MNOUT l=1u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1180 0 0 {name=MNOUT l=1u w=48u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {6x the sink: lower Gm,
 higher mirror pole} 2925 1216 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2600 800 0 0 {name=l43 lab=vcnr}
