@@ -60,21 +60,26 @@ block: netlists rtl
 	@test -f "$(DECK)" || { echo "error: no deck $(DECK)"; exit 1; }
 	signoff sim $(BLOCKS) $(basename $(notdir $(DECK))) --corner $(CORNER)
 
-# Each run gets an output folder of its own, because signoff sim empties its folder first. A failed
-# run does not stop the others, and the target fails once all have run.
-crossings: netlists rtl
-	@mkdir -p $(BUILD)/crossings
-	@missed=; \
-	for bench in $(CROSSING_BENCHES); do \
-	    for corner in $(CROSSING_CORNERS); do \
-	        echo "signoff sim $(BLOCKS) $$bench --corner $$corner"; \
-	        rm -rf $(BUILD)/crossings/$$bench.$$corner; \
-	        signoff sim $(BLOCKS) $$bench --corner $$corner -j 1 --out $(BUILD)/crossings/$$bench.$$corner \
-	            > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || missed="$$missed $$bench.$$corner"; \
-	        cat $(BUILD)/crossings/$$bench.$$corner.log; \
-	    done; \
-	done; \
-	test -z "$$missed" || { echo "error: these runs failed, see $(BUILD)/crossings:$$missed"; exit 1; }
+# Each run gets an output folder of its own, because signoff sim empties its folder first. The
+# runs go in parallel, one thread each, in both views: every block as its schematic, and the OTA
+# drawn and extracted. A failed run does not stop the others, and the target fails once all have run.
+CROSSING_VIEWS ?= schematic extracted
+CROSSING_RUNS := $(foreach view,$(CROSSING_VIEWS),$(foreach bench,$(CROSSING_BENCHES),\
+    $(foreach corner,$(CROSSING_CORNERS),$(BUILD)/crossings/$(view)/$(bench).$(corner).log)))
+
+crossings: netlists rtl layout
+	@rm -rf $(BUILD)/crossings
+	@$(MAKE) --no-print-directory -k -j $$(nproc) $(CROSSING_RUNS) || \
+	    { echo "error: these runs failed, see $(BUILD)/crossings:"; ls $(BUILD)/crossings/*/*.failed; exit 1; }
+
+$(BUILD)/crossings/%.log:
+	@mkdir -p $(@D)
+	@view=$(*D); run=$(*F); bench=$${run%.*}; corner=$${run##*.}; \
+	case $$view in schematic) config=$(BLOCKS) ;; extracted) config=benches/blocks_drawn.toml ;; \
+	    *) echo "error: no view $$view"; exit 1 ;; esac; \
+	echo "signoff sim $$config $$bench --corner $$corner"; \
+	if signoff sim $$config $$bench --corner $$corner -j 1 --out $(BUILD)/crossings/$$view/$$run \
+	    > $@.part 2>&1; then mv $@.part $@; else mv $@.part $(BUILD)/crossings/$*.failed; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)

@@ -146,3 +146,24 @@ With its body at vss, S_trim's NMOS had its gate at vss while its source followe
 Comparator deck with a longer step
 ----------------------------------
 Letting the comparator deck's step grow to 2 ns between clock edges halved its run time and moved three seeds at tt by at most one bisection step. Over the 60 seeds of a CI run, though, three runs at tt stopped with a timestep too small on the clock input of its level shifter, so the deck is back to a step of at most 0.2 ns, which has run every seed so far.
+
+Wire loads between blocks
+-------------------------
+Only the OTA is drawn, so the nets between blocks carry estimated loads in spice/gribuf_core.spice, and each cell that is still a schematic carries its own internal estimates in spice/loads/, which the netlist rule puts inside the cell's subcircuit. A cell's file goes once the cell is drawn, and the core's estimates go once the core is drawn. Every estimate is a run length times 0.1 fF/um, an assumed figure for a minimum-width lower metal line with neighbours on both sides, not one taken from an extraction. For scale, the OTA's extraction puts 4 to 77 fF of wiring on each of its signal nets in a cell about 140 um across (664 fF in all).
+
+The run lengths come from this sketch of the core (not drawn, sizes in um):
+
+.. code-block:: text
+
+   +-- logic (85 x 85) --+-- drivers and shifter row (12 lsup, 2 lsdn, 280 x 12) ---------+
+   |                     |   80 um from the drivers to the shifters                        |
+   +------+--------------+-----------+--------+-----------------------------------------+
+   | bias | OTA (140 x 140)          | Cf     | tgate (50 x 40), 150 um from the        |
+   | 60 x |                          | 40x40  | shifters; strongarm (40 x 40) by out    |
+   | 80   +--------------------------+--------+-----------------------------------------+
+   |      | dac6 (90 x 70), 60 um under the folds, 200 um from the shifter row          |
+   +------+-----------------------------------------------------------------------------+
+
+The bias bank sits on the OTA's left edge (80 um to the OTA's bias inputs, 100 um to the DAC's reference), the switches and the feedback capacitor on its right next to out and sum, and the DAC under the fold devices. The shifted code lines run past the OTA to the DAC, which makes them the longest (200 um, 20 fF). Within the cells the estimates follow the same rule: the DAC's gate line across its 72 units (20 fF) and each bit's tail in proportion to its units, the bias bank's input mirror gate along its rows (10 fF), a few fF for the switches, the comparator and the shifters, with each differential pair of nodes in the comparator loaded alike.
+
+The kit's sg13g2_buf_1 drives each level shifter. It stands for the sequencer's output cell and is placed in the core, so that every deck that drives the core, from sources or through the logic's bridges, sees a real edge and a real driver. The decision cmp is loaded by one more sg13g2_buf_1 input in the top cell, for the logic's input pin.

@@ -1,16 +1,32 @@
 dac6 steps, nonlinearity and supply current over all 64 codes
 
-.param iref=0.8u
+.include $ROOT/spice/leaf_cells.spice
+.include $ROOT/spice/gribuf_core.spice
+.param vddd=1.2
 .csparam vdd={vdd}
 
 Vdd vdd 0 {vdd}
-* bias bank output with its own output resistance
-Iref iref 0 {iref}
-Rbias iref 0 1G
+Vddd vddd 0 {vddd}
 
-* folding nodes held by sources
+* the DAC's reference from the bias bank on the bench's 10 uA, on a supply of its own so that
+* vdd's current is the DAC's
+Vddbias vdd_bias 0 {vdd}
+Ibias vdd_bias ibias 10u
+Xbias vdd_bias 0 ibias vbp vcn vcnr vcpr iref bias
+
+* Folding nodes held by sources, at the levels that a core at the same corner settles to in reset
+* at the mid code, with the refresh on. That core stands beside the DAC only for those levels. It
+* has no clean operating point, so it is read at the end of a transient from discharged nodes, and
+* its supplies are zero at DC, which leaves it out of the sweeps.
 Vfn fn 0 0.45
 Vfp fp 0 0.45
+Vddcore vdd_core 0 dc 0 pwl(0 0 100n {vdd})
+Vdddcore vddd_core 0 dc 0 pwl(0 0 100n {vddd})
+Ibiascore vdd_core ibias_core 10u
+Vrefcore vref_core 0 0.5
+Xcore vdd_core vddd_core 0 ibias_core vref_core bus_core out_core vddd_core vddd_core vddd_core 0 0
++ 0 vddd_core 0 0 0 0 0 cmp_core gribuf_core
+Cloadcore out_core 0 47p
 
 * code from a swept source, each bit and its complement through 1 kOhm as from a shifter
 Vcode code 0 0
@@ -47,7 +63,19 @@ Rhalfb halfb_source half_b 1k
 Xdac vdd 0 iref fn fp d0 d0b d1 d1b d2 d2b d3 d3b d4 d4b d5 d5b half half_b dac6
 
 .control
-* half step off, nodes at 0.45 V
+* the core's folding nodes in reset at code 32
+tran 10n 6u uic
+let last = length(time) - 1
+let fn_level = v(xcore.fn)[last]
+let fp_level = v(xcore.fp)[last]
+echo "fn_core_v = $&fn_level"
+echo "fp_core_v = $&fp_level"
+set fn_level = "$&fn_level"
+set fp_level = "$&fp_level"
+alter vfn dc = $fn_level
+alter vfp dc = $fp_level
+
+* half step off, nodes at the core's levels
 dc vcode 0 63 1
 let ifp = i(vfp)
 let lsb = (ifp[63] - ifp[0])/63
@@ -87,7 +115,7 @@ let fp_low = i(vfp)
 alter vfp dc = 0.6
 dc vcode 0 63 1
 let fp_shift = vecmax(abs(i(vfp) - dc3.fp_low))
-alter vfp dc = 0.45
+alter vfp dc = $fp_level
 alter vfn dc = 0.3
 dc vcode 0 63 1
 let fn_low = i(vfn)
