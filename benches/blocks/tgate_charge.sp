@@ -1,7 +1,7 @@
 tgate charge left on sum by S_rst and S_sel, and leakage at the bus edge
 
-.param cs=0.8p ci=2p cf=2p cl=47p
-.csparam cs={cs} ci={ci} cf={cf}
+.param cs=0.8p cl=47p
+.csparam cs={cs}
 .options method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
@@ -21,15 +21,20 @@ Rrstb rstb_source rst_b 1k
 Rsel sel_source sel 1k
 Rselb selb_source sel_b 1k
 
-* summing node with Cs and the OTA input, Cf to out, pixel capacitor on the bus
+* Summing node with Cs, which stands for the OTA's input and the wiring, Cf to out and the pixel
+* capacitor on the bus, both the kit's MIM unit as in the core
 Xdut vdd 0 out sum bus vref rst rst_b sel sel_b off on tgate
 Csum sum 0 {cs}
-Cfb sum out {cf}
+Xcf sum out cap_cmim w=36.5u l=36.5u m=1
 Cload out 0 {cl}
 Rhold out vref_source 100Meg
-Cpixel bus drive {ci}
+Xpixel bus drive cap_cmim w=36.5u l=36.5u m=1
 Rdrive drive bus_source 1k
 Vbus bus_source 0 0.5
+
+* one more MIM unit on a 1 V/us ramp, whose current gives the unit's capacitance at this corner
+Vunit unit_source 0 pwl(0 0 700n 0.7)
+Xunit unit_source 0 cap_cmim w=36.5u l=36.5u m=1
 
 * bus edge dip with S_rst and S_trim off, out at 2.5 V and at 0.5 V
 Vdip dip_source 0 PWL(0 0.5 500n 0.5 510n -0.33 560n -0.33 570n 0.5)
@@ -42,7 +47,7 @@ Vout_low out_low 0 0.5
 Xleak_high vdd 0 out_high sum_high bus_high vref off on on off off on tgate
 Xleak_low vdd 0 out_low sum_low bus_low vref off on on off off on tgate
 
-.save v(sum) v(out) v(bus) v(drive) i(vsense_sum_high) i(vsense_bus_high) i(vsense_sum_low) i(vsense_bus_low)
+.save v(sum) v(out) v(bus) v(drive) i(vunit) i(vsense_sum_high) i(vsense_bus_high) i(vsense_sum_low) i(vsense_bus_low)
 
 .control
 tran 0.05n 700n
@@ -58,6 +63,11 @@ meas tran bus_1 find v(bus) at=250n
 meas tran drive_1 find v(drive) at=250n
 meas tran sum_2 find v(sum) at=450n
 meas tran out_2 find v(out) at=450n
+meas tran unit_current avg i(vunit) from=100n to=600n
+let cf = abs(unit_current)/1e6
+let ci = cf
+let cmim_pf = cf*1e12
+echo "cmim_pf = $&cmim_pf"
 let q_rst_fc = 1e15*(cs*(sum_1 - sum_0) + cf*((sum_1 - sum_0) - (out_1 - out_0)) + ci*((bus_1 - bus_0) - (drive_1 - drive_0)))
 let q_sel_fc = 1e15*(cs*(sum_2 - sum_1) + cf*((sum_2 - sum_1) - (out_2 - out_1)))
 echo "q_rst_fc = $&q_rst_fc"
