@@ -14,22 +14,99 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from local_loops import BenchError, dispatch, printed, run_deck  # noqa: E402
+from local_loops import NUMBER, BenchError, dispatch, printed, run_deck  # noqa: E402
 
 MODEL = ROOT / "model" / "gribuf_model.sv"
 REPLAY = ROOT / "benches" / "model_replay.sv"
 CORE = ROOT / "spice" / "gribuf_core.spice"
 FIXTURE = ROOT / "benches" / "model_core.inc"
+TIMING = ROOT / "benches" / "timing.inc"
+
+
+# pixel timing
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+PARAMETER = re.compile(r"\s*(\w+)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)")
+TIMING_NAMES = ("clock", "pixel_clocks", "refresh_clock", "transfer_clock", "hold_clock", "return_clock",
+                "edge_delay", "edge_time")
+
+
+def spice_number(text):
+    """A plain SPICE number with an optional scale (50n, 40, 1.5meg); expressions are not read."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[fpnumkgt])?[a-z]*", text, re.IGNORECASE)
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+
+
+def param_lines(path):
+    """Each .param of a SPICE include as text, by lower-case name, with its line number."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not re.match(r"\.param(\s|$)", line, re.IGNORECASE):
+            continue
+        rest, position = line[len(".param"):].rstrip(), 0
+        if not rest.strip():
+            raise BenchError(f"{path}:{number}: a .param with no value")
+        while position < len(rest):
+            match = PARAMETER.match(rest, position)
+            if not match:
+                raise BenchError(f"{path}:{number}: cannot read '{line.strip()}'")
+            values[match.group(1).lower()] = (match.group(2), number)
+            position = match.end()
+    return values
+
+
+def pixel_timing(path):
+    """The sequencer's pixel timing in ns, from the include that the decks share."""
+    lines = param_lines(path)
+    missing = [name for name in TIMING_NAMES if name not in lines]
+    if missing:
+        raise BenchError(f"{path} has no {' '.join(missing)}")
+    values = {}
+    for name in TIMING_NAMES:
+        text, number = lines[name]
+        try:
+            values[name] = spice_number(text)
+        except ValueError:
+            raise BenchError(f"{path}:{number}: cannot read {name} = {text}")
+
+    # in ns, rounded to the femtosecond, so that sums of times stay whole numbers
+    clock = round(1e9 * values["clock"], 6)
+    if not 1.0 <= clock <= 1000.0:
+        raise BenchError(f"{path}: a clock of {clock:g} ns is out of reason")
+    counts = [values[name] for name in TIMING_NAMES[1:6]]
+    if any(count != round(count) for count in counts):
+        raise BenchError(f"{path}: a clock count is not a whole number")
+    pixel, refresh, transfer, hold, back = (round(count * clock, 6) for count in counts)
+    if not 0 < refresh < transfer < hold < back < pixel:
+        raise BenchError(f"{path}: the clocks of refresh, transfer, hold and return are not in order")
+    edge, ramp = round(1e9 * values["edge_delay"], 6), round(1e9 * values["edge_time"], 6)
+    if not (edge > 0 and ramp > 0 and transfer + edge + ramp < hold):
+        raise BenchError(f"{path}: the bus edge does not fit in the transfer phase")
+    return {"clock": clock, "period": pixel, "refresh": (refresh, refresh + clock), "release": transfer,
+            "hold": hold, "edge": transfer + edge, "return": back, "ramp": ramp}
+
+
+try:
+    _timing = pixel_timing(TIMING)
+except BenchError as error:
+    sys.exit(f"error: {error}")
 
 # pixel timing in ns, as the sequencer runs it
-CLOCK = 50.0
-PERIOD = 40 * CLOCK
-REFRESH = (5 * CLOCK, 6 * CLOCK)
-RELEASE = 7 * CLOCK
-HOLD = 37 * CLOCK
-EDGE = RELEASE + 10.0
-RETURN = 38 * CLOCK
-RAMP = 20.0
+CLOCK = _timing["clock"]
+PERIOD = _timing["period"]
+REFRESH = _timing["refresh"]
+RELEASE = _timing["release"]
+HOLD = _timing["hold"]
+EDGE = _timing["edge"]
+RETURN = _timing["return"]
+RAMP = _timing["ramp"]
+
 STEP = 10.0
 POWER_UP = 2000.0
 LOGIC = ("rst", "sel", "rfsh", "trim", "cmp_clk", "half")

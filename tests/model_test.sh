@@ -82,4 +82,23 @@ check model_one_gain_point fails model model_one_gain_point
 check model_missing_params fails model model_no_such
 check replay_backwards fails sh -c "iverilog -g2012 -o $runs/replay.vvp model/gribuf_model.sv benches/model_replay.sv && vvp -n $runs/replay.vvp +stimulus=$cases/model_replay_backwards.stimulus"
 
+# pixel timing from the decks' include, a known one at half the clock, and bad ones
+check timing_wired holds "(CLOCK, PERIOD, REFRESH, RELEASE, EDGE, HOLD, RETURN, RAMP) == tuple(pixel_timing(TIMING)[k] for k in ('clock', 'period', 'refresh', 'release', 'edge', 'hold', 'return', 'ramp'))"
+check timing_known holds "pixel_timing('$cases/model_timing_25ns.inc') == {'clock': 25, 'period': 500, 'refresh': (75, 100), 'release': 100, 'edge': 105, 'hold': 425, 'return': 450, 'ramp': 15}"
+check timing_no_hold fails holds "pixel_timing('$cases/model_timing_no_hold.inc')"
+check timing_garbled fails holds "pixel_timing('$cases/model_timing_garbled.inc')"
+check timing_expression fails holds "pixel_timing('$cases/model_timing_expression.inc')"
+check timing_hold_first fails holds "pixel_timing('$cases/model_timing_hold_first.inc')"
+check timing_broken_line fails holds "pixel_timing('$cases/model_timing_broken_line.inc')"
+check timing_missing_file fails holds "pixel_timing('$cases/model_timing_no_such.inc')"
+
+# the bench itself stops with the include's message
+broken_tree() {
+    mkdir -p "$runs/broken_tree/benches"
+    cp benches/model.py benches/local_loops.py "$runs/broken_tree/benches/"
+    cp "$cases/model_timing_no_hold.inc" "$runs/broken_tree/benches/timing.inc"
+    python3 "$runs/broken_tree/benches/model.py" inl "$runs/model_ideal.txt"
+}
+check timing_stops_the_bench fails_with "has no hold_clock" broken_tree
+
 summary "model"

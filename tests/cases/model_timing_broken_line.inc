@@ -1,0 +1,10 @@
+* Pixel timing with a .param line that has no value
+.param clock=50n
+.param pixel_clocks=40
+.param refresh_clock=5
+.param transfer_clock=7
+.param hold_clock
+.param hold_clock=37
+.param return_clock=38
+.param edge_delay=10n
+.param edge_time=20n
