@@ -7,6 +7,7 @@ CELLS    := ota bias tgate dac6 strongarm lsup lsdn
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORNER   ?= tt
 IVERILOG ?= iverilog
+VVP      ?= vvp
 BLOCKS   := benches/blocks.toml
 
 # the corner crossings, each bench once at each corner
@@ -41,7 +42,8 @@ $(BUILD)/rtl/gribuf_ctrl.vvp: rtl/gribuf_ctrl.sv
 # the logic bench around the model and the reset test, as the logic bench of sign-off runs them
 check-rtl:
 	@mkdir -p $(BUILD)/rtl/check
-	SIGNOFF_DIR=$(abspath $(BUILD)/rtl/check) bash benches/logic.sh | tee $(BUILD)/rtl/check/figures.txt
+	SIGNOFF_DIR=$(abspath $(BUILD)/rtl/check) bash benches/logic.sh tb/gribuf_tb.sv tb/gribuf_reset_tb.sv \
+	    $(IVERILOG) $(VVP) 120 | tee $(BUILD)/rtl/check/figures.txt
 	@grep -qx 'failures = 0' $(BUILD)/rtl/check/figures.txt
 	@grep -qx 'unknown_outputs = 0' $(BUILD)/rtl/check/figures.txt
 

@@ -3,19 +3,20 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-# LOGIC_BENCH, LOGIC_RESET_BENCH and LOGIC_TIMEOUT are there for the tests of this script
-run=${SIGNOFF_DIR:-build/logic/run}
-bench=${LOGIC_BENCH:-tb/gribuf_tb.sv}
-reset_bench=${LOGIC_RESET_BENCH:-tb/gribuf_reset_tb.sv}
-limit=${LOGIC_TIMEOUT:-120}
-iverilog=${IVERILOG:-iverilog}
-vvp=${VVP:-vvp}
-design=(rtl/gribuf_ctrl.sv model/gribuf_model.sv)
-
 fail() {
     echo "error: $*" >&2
     exit 1
 }
+
+[ $# -eq 5 ] || fail "usage: logic.sh BENCH RESET_BENCH IVERILOG VVP TIME_LIMIT_SECONDS"
+bench=$1
+reset_bench=$2
+iverilog=$3
+vvp=$4
+limit=$5
+[[ $limit =~ ^[1-9][0-9]*$ ]] || fail "time limit '$limit' is not a whole number of seconds"
+run=${SIGNOFF_DIR:-build/logic/run}
+design=(rtl/gribuf_ctrl.sv model/gribuf_model.sv)
 
 # compile and run one bench into $run/NAME.log
 simulate() {

@@ -9,8 +9,7 @@ runs=build/logic/tests
 # the script on a pair of fixture benches, in a run folder named after the case
 logic() {
     local name=$1 bench=$2 reset=$3 limit=${4:-20}
-    SIGNOFF_DIR=$runs/$name LOGIC_BENCH=$cases/$bench.sv LOGIC_RESET_BENCH=$cases/$reset.sv \
-        LOGIC_TIMEOUT=$limit bash benches/logic.sh
+    SIGNOFF_DIR=$runs/$name bash benches/logic.sh $cases/$bench.sv $cases/$reset.sv iverilog vvp "$limit"
 }
 
 # exactly these lines on stdout
@@ -24,7 +23,8 @@ prints() {
 # the benches themselves, whatever their counts
 real_benches() {
     local out
-    out=$(SIGNOFF_DIR=$runs/real bash benches/logic.sh 2> /dev/null) || { echo "the script failed"; return 1; }
+    out=$(SIGNOFF_DIR=$runs/real bash benches/logic.sh tb/gribuf_tb.sv tb/gribuf_reset_tb.sv iverilog vvp 120 \
+        2> /dev/null) || { echo "the script failed"; return 1; }
     echo "$out"
     [ "$(echo "$out" | wc -l)" -eq 3 ] \
         && [ "$(echo "$out" | grep -cxE '(failures|checks|unknown_outputs) = [0-9]+')" -eq 3 ]
@@ -55,6 +55,20 @@ check hangs fails_with "did not finish" logic hangs logic_hangs logic_reset_clea
 check no_finish fails_with "without" logic no_finish logic_no_finish logic_reset_clean
 check syntax_error fails_with "does not compile" logic syntax_error logic_syntax_error logic_reset_clean
 check missing_bench fails_with "no bench" logic missing_bench logic_no_such_bench logic_reset_clean
-check no_icarus fails_with "no-such-iverilog is not installed" env IVERILOG=no-such-iverilog bash benches/logic.sh
+check no_icarus fails_with "no-such-iverilog is not installed" \
+    bash benches/logic.sh tb/gribuf_tb.sv tb/gribuf_reset_tb.sv no-such-iverilog vvp 120
+check no_vvp fails_with "no-such-vvp is not installed" \
+    bash benches/logic.sh tb/gribuf_tb.sv tb/gribuf_reset_tb.sv iverilog no-such-vvp 120
+
+# arguments only: the variables that the script once read change nothing
+inherited() {
+    (export LOGIC_BENCH=$cases/logic_failed.sv LOGIC_RESET_BENCH=$cases/logic_reset_unknown.sv \
+        IVERILOG=no-such-iverilog VVP=no-such-vvp LOGIC_TIMEOUT=0; "$@")
+}
+check inherited_bench prints 'failures = 0\nchecks = 12\nunknown_outputs = 0' \
+    inherited logic inherited_bench logic_clean logic_reset_clean
+check no_arguments fails_with "usage" bash benches/logic.sh
+check four_arguments fails_with "usage" bash benches/logic.sh tb/gribuf_tb.sv tb/gribuf_reset_tb.sv iverilog vvp
+check garbled_limit fails_with "not a whole number" logic garbled_limit logic_clean logic_reset_clean 2m
 
 summary "logic"
