@@ -106,10 +106,15 @@ HOLD = _timing["hold"]
 EDGE = _timing["edge"]
 RETURN = _timing["return"]
 RAMP = _timing["ramp"]
+# S_trim closes a clock after S_rst and S_sel open, and the comparator is clocked as the hold starts
+TRIM = RELEASE + CLOCK
+COMPARE = HOLD
 
 STEP = 10.0
 POWER_UP = 2000.0
 LOGIC = ("rst", "sel", "rfsh", "trim", "cmp_clk", "half")
+CODE_BITS = 6
+MID_CODE = 32
 
 # the staircase of the static transfer
 STAIR_STEPS = 10
@@ -121,6 +126,12 @@ AGREEMENT = (("full", -2.0), ("half", -1.0), ("small", -0.02), ("dark", 0.0))
 SPAN = 2.0
 INL_LEVELS = 21
 
+# trim: DAC codes read at reset, codes of the two trim steps, and the comparator's bisection
+LSB_CODES = (22, 32, 42)
+TRIM_CODES = (31, 33)
+CMP_SPAN_MV = 20.0
+CMP_STEPS = 10
+
 
 # stimulus, shared by the transistor decks and the model
 
@@ -128,7 +139,7 @@ class Schedule:
     """Logic levels and the far plate's voltage over time, with the times at which out is read."""
 
     def __init__(self):
-        self.changes = {name: [] for name in LOGIC}
+        self.changes = {name: [] for name in LOGIC + ("code",)}
         self.drive = [(0.0, 0.0)]
         self.samples = []
         self.end = 0.0
@@ -144,8 +155,29 @@ class Schedule:
         self.samples.append((time, name))
 
     def power_up(self):
-        self.set(200.0, rst=1, sel=1, rfsh=1)
+        self.set(200.0, rst=1, sel=1, rfsh=1, code=MID_CODE)
         self.end = POWER_UP
+
+    def reset_codes(self, codes):
+        """Unity feedback with the half step off, each code held for as long as a reset."""
+        for code in codes:
+            start = self.end
+            self.set(start, rst=1, sel=1, rfsh=0, half=0, code=code)
+            self.sample(start + RELEASE - 5.0, f"reset_code{code}")
+            self.end = start + RELEASE
+
+    def trim_step(self, code):
+        """One trim period as the sequencer runs it, read just before the comparator's clock."""
+        start = self.end
+        self.set(start, rst=1, sel=1, rfsh=0, half=1, code=code)
+        self.set(start + REFRESH[0], rfsh=1)
+        self.set(start + REFRESH[1], rfsh=0)
+        self.set(start + RELEASE, rst=0, sel=0)
+        self.set(start + TRIM, trim=1)
+        self.set(start + COMPARE, trim=0, cmp_clk=1)
+        self.set(start + COMPARE + CLOCK, cmp_clk=0)
+        self.sample(start + COMPARE - 5.0, f"trim_code{code}")
+        self.end = start + PERIOD
 
     def pixel(self, step, name, stair=()):
         """One pixel period of the given far-plate step; stair lists extra steps, each held for
@@ -192,17 +224,17 @@ class Schedule:
     def sources(self):
         """Voltage sources for the core's logic inputs (1 ns edges) and the far plate."""
         lines = []
-        for name in LOGIC:
+        bits = {f"code{bit}": [(time, value >> bit & 1) for time, value in self.changes["code"]]
+                for bit in range(CODE_BITS)}
+        for name, changes in [(name, self.changes[name]) for name in LOGIC] + sorted(bits.items(), reverse=True):
             points = ["0 0"]
             level = 0
-            for time, value in sorted(self.changes[name]):
+            for time, value in sorted(changes):
                 if value != level:
                     high = "{vddd}"
                     points += [f"{time:g}n {high if level else 0}", f"{time + 1:g}n {high if value else 0}"]
                     level = value
             lines.append(f"v{name} {name} 0 pwl({' '.join(points)})" if len(points) > 1 else f"v{name} {name} 0 0")
-        lines.append("vcode5 code5 0 pwl(0 0 200n 0 201n {vddd})")
-        lines += [f"vcode{bit} code{bit} 0 0" for bit in range(5)]
         pwl = " ".join(f"{time:g}n {volts:g}" for time, volts in self.drive)
         lines.append(f"vpix pix 0 pwl({pwl})")
         return "\n".join(lines) + "\n"
@@ -217,8 +249,8 @@ class Schedule:
                 times.update(t0 + (t1 - t0) * part / 10 for part in range(11))
         events = []
         for time in sorted(times):
-            levels = " ".join(str(self.level_at(name, time)) for name in ("rst", "sel", "trim", "half"))
-            events.append((time, 0, f"at {time:.3f} {levels} 32 {self.drive_at(time):.6f}"))
+            levels = " ".join(str(self.level_at(name, time)) for name in ("rst", "sel", "trim", "half", "code"))
+            events.append((time, 0, f"at {time:.3f} {levels} {self.drive_at(time):.6f}"))
         events += [(time, 1, f"sample {time:.3f} {name}") for time, name in self.samples]
         return "\n".join(line for _, _, line in sorted(events)) + "\n"
 
@@ -229,6 +261,9 @@ def fitting_schedule():
     schedule.pixel(0.0, "dark")
     schedule.pixel(-SPAN, "full")
     schedule.pixel(0.0, "stair", stair=[STAIR_STEP * index for index in range(1, STAIR_STEPS + 1)])
+    for code in TRIM_CODES:
+        schedule.trim_step(code)
+    schedule.reset_codes(LSB_CODES)
     return schedule
 
 
@@ -397,6 +432,96 @@ def fit(steps, integrate, reset, vdd):
     return params, gains
 
 
+def fit_trim(steps):
+    """Input-referred DAC step (mV) from the reset levels at LSB_CODES, and the decision gain, the
+    change of out at the comparator's clock over the change of the residual between TRIM_CODES."""
+    names = [f"reset_code{code}" for code in LSB_CODES] + [f"trim_code{code}" for code in TRIM_CODES]
+    missing = [name for name in names if name not in steps]
+    if missing:
+        raise BenchError(f"no value for {' '.join(missing)}")
+    if not all(math.isfinite(steps[name]) for name in names):
+        raise BenchError("a trim level is not a number")
+
+    # least-squares slope of the reset level over the code
+    levels = [steps[f"reset_code{code}"] for code in LSB_CODES]
+    mean_code = sum(LSB_CODES) / len(LSB_CODES)
+    mean_level = sum(levels) / len(levels)
+    slope = (sum((code - mean_code) * (level - mean_level) for code, level in zip(LSB_CODES, levels))
+             / sum((code - mean_code) ** 2 for code in LSB_CODES))
+    if slope <= 0.0:
+        raise BenchError(f"out moved by {1e3 * slope:.4f} mV a code at reset; the search needs it to rise")
+
+    low, high = TRIM_CODES
+    gain = (steps[f"trim_code{high}"] - steps[f"trim_code{low}"]) / ((high - low) * slope)
+    if gain <= 0.0:
+        raise BenchError(f"decision gain of {gain:.3g}; out must rise with the code at the decision")
+    return 1e3 * slope, gain
+
+
+def comparator_deck(header, netlist, vref):
+    """The StrongARM alone, with its clock and output shifters, bisecting its trip point."""
+    return f"""gribuf model: comparator offset by bisection
+{includes(header, netlist)}\
+* the shunt keeps a step that lands on the trip point from stalling the timestep
+.options rshunt=1e12
+
+vvdd vdd 0 {{vdd}}
+vvddd vddd 0 {{vddd}}
+
+* comparator clock from the logic through its own shifter, rising at 50 ns and 250 ns
+vclk clk_in 0 pulse(0 {{vddd}} 50n 1n 1n 49n 200n)
+xclk vddd vdd 0 clk_in clk clk_b lsup
+
+* Both inputs are stiff in the buffer (out has 47 pF and vref is decoupled), so sources drive them.
+vref inn 0 {vref:.9g}
+vin inp 0 {vref:.9g}
+
+xdut vdd 0 clk inp inn outp outn strongarm
+xdown vdd vddd 0 outp cmp lsdn
+xdummy vdd vddd 0 outn cmp_n lsdn
+
+* hold the latch in one state for the operating point, which otherwise can settle balanced
+.ic v(outp)=0 v(outn)={{vdd}}
+.save v(cmp) v(vddd)
+
+.control
+* inp - inn in mV, two decisions a step so that the first clears the power-up state
+set low = -{CMP_SPAN_MV:g}
+set high = {CMP_SPAN_MV:g}
+let step = 0
+while step < {CMP_STEPS}
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  let level = {vref:.9g} + middle/1000
+  alter vin dc = $&level
+  tran 0.2n 290n
+  let last = length(time) - 1
+  if v(cmp)[last] > v(vddd)[last]/2
+    set high = "$middle"
+  else
+    set low = "$middle"
+  end
+  destroy all
+  let step = step + 1
+end
+let cmp_offset_mv = ($low + $high)/2
+print cmp_offset_mv
+.endc
+.end
+"""
+
+
+def comparator_offset(text, source):
+    """The bisection's trip point in mV, which must lie inside the searched range."""
+    offset = printed(text, ["cmp_offset_mv"], source)["cmp_offset_mv"]
+    if not math.isfinite(offset):
+        raise BenchError(f"the comparator's offset is not a number in {source}")
+    if abs(offset) > CMP_SPAN_MV * (1 - 2 ** (1 - CMP_STEPS)):
+        raise BenchError(f"the comparator's trip point ran to {offset:g} mV, the end of the search "
+                         f"(a larger offset, or a comparator that decides the wrong way), see {source}")
+    return offset
+
+
 def write_params(path, params, gains):
     lines = [f"{name} {value:.9g}" for name, value in params.items()]
     lines += [f"gain {level:.6f} {gain:.6g}" for level, gain in gains]
@@ -470,7 +595,7 @@ def command_signoff(_):
 
     # block simulations for the parameters
     schedule = fitting_schedule()
-    deck = transient_deck("static transfer, pedestals and slew", header, netlist, schedule,
+    deck = transient_deck("static transfer, pedestals, slew and trim", header, netlist, schedule,
                           slew_measures(schedule)
                           + ["meas tran vref_node find v(vref) at=1900n", "print vref_node"])
     text, _ = run_deck(deck, folder / "fit_steps")
@@ -485,6 +610,9 @@ def command_signoff(_):
     reset = printed(text, ["ugf_hz"], folder / "fit_reset" / "run.log")
 
     params, gains = fit(steps, integrate, reset, float(os.environ["SIGNOFF_VDD"]))
+    params["lsb_mv"], params["trim_gain"] = fit_trim(steps)
+    text, _ = run_deck(comparator_deck(header, netlist, steps["vref_node"]), folder / "fit_comparator")
+    params["cmp_offset_mv"] = comparator_offset(text, folder / "fit_comparator" / "run.log")
     params_file = folder / "gribuf_model.params"
     write_params(params_file, params, gains)
     for name, value in params.items():

@@ -165,13 +165,6 @@ module gribuf_model #(
     always @(posedge cmp_clk)
         cmp <= out > vref + 1e-3 * cmp_offset_mv;
 
-    // S_rst releases the charge on Ci at the drive's level then, so the pixel is the step after it
-    always @(negedge rst)
-        if (!trim) begin
-            drive_released = drive;
-            start = vref + residual(code, half) + pedestal_rst;
-        end
-
     always #(STEP_NS) begin
         real tau, error, rate, move;
 
@@ -182,6 +175,13 @@ module gribuf_model #(
             mode = TRIM;
             target = vref + trim_gain * residual(code, half);
         end else if (sel) begin
+            // S_rst has just opened and left Ci charged at the drive's level, so the pixel is the
+            // step after it. This is done here rather than on rst's edge, which can come after
+            // this block in the same time step.
+            if (mode != INTEGRATE) begin
+                drive_released = drive;
+                start = vref + residual(code, half) + pedestal_rst;
+            end
             if (mode != INTEGRATE || drive != drive_seen)
                 target = transfer(start, drive - drive_released);
             drive_seen = drive;

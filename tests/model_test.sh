@@ -101,4 +101,26 @@ broken_tree() {
 }
 check timing_stops_the_bench fails_with "has no hold_clock" broken_tree
 
+# DAC step and decision gain of an ideal trim: 0.432 mV a code and a gain of 34.7 about a
+# 0.2 mV offset, with out rising (sign 1) or falling (sign -1) with the code
+trim_steps="(lambda lsb, gain: {**{f'reset_code{c}': 0.5 + lsb * (0.2 + (c - 32) * 0.432) * 1e-3 for c in LSB_CODES}, **{f'trim_code{c}': 0.5 + gain * (0.2 + lsb * (c - 32.5) * 0.432) * 1e-3 for c in TRIM_CODES}})"
+check trim_known holds "(lambda l, g: abs(l - 0.432) < 1e-9 and abs(g - 34.7) < 1e-9)(*fit_trim($trim_steps(1, 34.7)))"
+check trim_lsb_falls fails holds "fit_trim($trim_steps(-1, -34.7))"
+check trim_gain_negative fails holds "fit_trim($trim_steps(1, -34.7))"
+check trim_missing fails holds "fit_trim({k: v for k, v in $trim_steps(1, 34.7).items() if k != 'trim_code33'})"
+check trim_not_a_number fails holds "fit_trim({**$trim_steps(1, 34.7), 'reset_code42': math.nan})"
+
+# comparator offset by the bench's bisection on ideal cells, in mV, within half its step
+comparator() {
+    holds "abs(comparator_offset(run_deck(comparator_deck(Path('$cases/model_comparator_header.spice').resolve(), Path('$cases/model_comparator_$1.spice').resolve(), $2), Path('$runs/comparator_$1_$2'))[0], 'log') - ($3)) < 0.02"
+}
+check comparator_positive comparator offset_3mv7 0.5 3.7
+check comparator_other_vref comparator offset_3mv7 0.62 3.7
+check comparator_negative comparator offset_minus_2mv1 0.5 -2.1
+check comparator_sign_swapped fails comparator offset_3mv7 0.5 -3.7
+check comparator_beyond_search fails comparator offset_25mv 0.5 25
+check comparator_inverted fails comparator inverted 0.5 0.5
+check comparator_garbled fails holds "comparator_offset('cmp_offset_mv = about 1', 'log')"
+check comparator_missing fails holds "comparator_offset('', 'log')"
+
 summary "model"
