@@ -14,7 +14,7 @@ BLOCKS   := benches/blocks.toml
 CROSSING_CORNERS ?= slow_hot_low fast_hot_low fast_cold_high ss_passives_bcs ff_passives_wcs
 CROSSING_BENCHES ?= pm_reset pm_integrate settle local_loops tgate_charge dac6_linearity dac6_startup comparator lsup_delay lsdn_delay
 
-.PHONY: all kit netlists rtl check-rtl block crossings mismatch test plots clean
+.PHONY: all kit netlists rtl check-rtl block crossings mismatch test plots clean model-defaults
 
 all: netlists rtl
 
@@ -105,6 +105,13 @@ plots: netlists rtl layout
 	    magick $(PLOTS)/$$cell.flat.svg -background white -flatten -trim +repage -bordercolor white \
 	        -border 20 -dither None -colors 64 PNG8:doc/plots/$${cell}_schematic.png || exit 1; \
 	done
+
+# The model's defaults are its fit at tt, and model/gribuf_model_defaults.svh is generated here and
+# committed.
+model-defaults: netlists rtl layout
+	signoff sim signoff/gribuf.toml model --corner tt --out $(BUILD)/model-defaults
+	python3 benches/model.py defaults $(BUILD)/model-defaults/spec/model/tt/gribuf_model.params \
+	    model/gribuf_model_defaults.svh --corner tt
 
 # Linearity from the model over 201 levels at each corner, each fitted by one run of the model
 # bench. doc/linearity.rst is generated here and committed.

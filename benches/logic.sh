@@ -22,7 +22,7 @@ design=(rtl/gribuf_ctrl.sv model/gribuf_model.sv)
 simulate() {
     local name=$1 top=$2 source=$3 status=0
     [ -f "$source" ] || fail "no bench $source"
-    "$iverilog" -g2012 -s "$top" -o "$run/$name.vvp" "$source" "${design[@]}" > "$run/$name.compile.log" 2>&1 \
+    "$iverilog" -g2012 -I model -s "$top" -o "$run/$name.vvp" "$source" "${design[@]}" > "$run/$name.compile.log" 2>&1 \
         || { cat "$run/$name.compile.log" >&2; fail "$source does not compile"; }
     timeout --kill-after=5 "$limit" "$vvp" -n "$run/$name.vvp" > "$run/$name.log" 2>&1 || status=$?
     if [ "$status" -eq 124 ] || [ "$status" -eq 137 ]; then

@@ -23,34 +23,34 @@ module gribuf_model #(
 
     localparam int MAX_POINTS = 64;
 
-    // Typical figures. A fitted parameter file, named by +gribuf_params=FILE, replaces them.
-    real vref         = 0.5;
-    real vdd          = 3.3;
-    real ratio        = 1.0;     // Ci/Cf
-    real node_ratio   = 0.2;     // summing node's own capacitance over Cf
-    real offset_mv    = 0.0;     // input-referred, at the mid code with the half step off
-    real pedestal_rst = 0.0;     // V on out as S_rst opens
-    real pedestal_sel_dark = 0.0; // V on out as S_sel opens, at vref
-    real pedestal_sel_full = 0.0; // V on out as S_sel opens, at vref + 2 V
-    real slew_up      = 30.0;    // V/us
-    real slew_down    = 30.0;    // V/us
-    real tau_ns       = 20.0;    // closed-loop time constant while integrating
-    real tau_reset_ns = 10.0;    // at unity feedback
-    real lsb_mv       = 0.625;   // trim DAC step, input-referred
-    real trim_gain    = 40.0;    // out over the input at a trim decision
-    real cmp_offset_mv = 0.0;    // comparator, at its own input
+    // The defaults are the fit at tt (gribuf_model_defaults.svh, written by make model-defaults).
+    // A fitted parameter file, named by +gribuf_params=FILE, replaces them.
+    real vref;
+    real vdd;
+    real ratio;              // Ci/Cf
+    real node_ratio;         // summing node's own capacitance over Cf
+    real offset_mv;          // input-referred, at the mid code with the half step off
+    real pedestal_rst;       // V on out as S_rst opens
+    real pedestal_sel_dark;  // V on out as S_sel opens, at vref
+    real pedestal_sel_full;  // V on out as S_sel opens, at vref + 2 V
+    real slew_up;            // V/us
+    real slew_down;          // V/us
+    real tau_ns;             // closed-loop time constant while integrating
+    real tau_reset_ns;       // at unity feedback
+    real lsb_mv;             // trim DAC step, input-referred
+    real trim_gain;          // out over the input at a trim decision
+    real cmp_offset_mv;      // comparator, at its own input
 
     // OTA gain over the output range, each point the chord from the level after reset
-    int  points = 2;
+    int  points;
     real gain_level [MAX_POINTS];
     real gain       [MAX_POINTS];
 
     initial begin
         string file;
-        gain_level[0] = 0.5;
-        gain_level[1] = 2.5;
-        gain[0] = 1.0e4;
-        gain[1] = 1.0e4;
+`include "gribuf_model_defaults.svh"
+        if (points < 2 || points > MAX_POINTS)
+            $fatal(1, "gribuf_model: %0d default gain points", points);
         if ($value$plusargs("gribuf_params=%s", file))
             load(file);
     end

@@ -41,6 +41,13 @@ module gribuf_tb;
         return value < 0.0 ? -value : value;
     endfunction
 
+    // how far a move lies outside the span from zero to the given pedestal
+    function automatic real outside(input real move, input real pedestal);
+        real low = pedestal < 0.0 ? pedestal : 0.0;
+        real high = pedestal > 0.0 ? pedestal : 0.0;
+        return move < low ? low - move : move > high ? move - high : 0.0;
+    endfunction
+
     // monitors over the whole run
     bit   watching = 1'b0;
     real  last_edge = 0.0;
@@ -79,20 +86,23 @@ module gribuf_tb;
         end
     end
 
-    // held output while sample is high
+    // Held output while sample is high. S_sel opens as sample rises, so out may settle by the hold
+    // pedestal of its level, and it must not move otherwise: it stays between the level it had and
+    // that level plus the pedestal, to within SETTLED.
     always @(posedge sample) begin
-        real level, drift;
+        real level, pedestal, drift;
         if (ready !== 1'b1) begin
             if (early_sample_count == 0) first_early_sample = $realtime;
             early_sample_count++;
         end
         level = out;
+        pedestal = model.pedestal_sel(level);
         drift = 0.0;
         forever begin
             #0.5;
             if (sample !== 1'b1)
                 break;
-            if (magnitude(out - level) > drift) drift = magnitude(out - level);
+            if (outside(out - level, pedestal) > drift) drift = outside(out - level, pedestal);
         end
         if (drift > worst_drift) worst_drift = drift;
         if (drift > SETTLED) begin
@@ -118,7 +128,7 @@ module gribuf_tb;
     endfunction
 
     // Reference search, one code per clock. The model's comparator goes high once the code the OTA
-    // sees, less the half step, is above goal = 32 - offset_mv / lsb_mv.
+    // sees, less the half step, is above goal = 32 - (offset_mv - cmp_offset_mv / trim_gain) / lsb_mv.
     function automatic logic [5:0] expected_code(input int period, input int phase, input real goal);
         logic [5:0] value = 6'b100000;
         for (int step = 2; step <= 7 && step <= period; step++) begin
@@ -132,9 +142,14 @@ module gribuf_tb;
         return value;
     endfunction
 
-    // Held level of a bus step after the trim. The residual is within half a code step once the
-    // search has rounded, and the static error is -(Ci/Cf) step / (1 + loop), loop = A / (1 + Ci/Cf + Cs/Cf),
-    // which we bound at the lowest gain point of the model's own table.
+    // The comparator's own offset, at the OTA's input
+    function automatic real comparator_share();
+        return 1e-3 * model.cmp_offset_mv / model.trim_gain;
+    endfunction
+
+    // Held level of a bus step after the trim. The residual is the comparator's share and at most
+    // half a code step once the search has rounded, and the static error is -(Ci/Cf) step / (1 + loop),
+    // loop = A / (1 + Ci/Cf + Cs/Cf), which we bound at the lowest gain point of the model's own table.
     function automatic real held_tolerance(input real step);
         real gain_low = model.gain[0];
         for (int index = 1; index < model.points; index++)
@@ -145,7 +160,7 @@ module gribuf_tb;
     endfunction
 
     function automatic real held_expected(input real step);
-        return model.vref - step + model.pedestal_rst
+        return model.vref + comparator_share() - step + model.pedestal_rst
              + model.pedestal_sel_dark + (model.pedestal_sel_full - model.pedestal_sel_dark) * (-step) / 2.0;
     endfunction
 
@@ -180,7 +195,7 @@ module gribuf_tb;
         #1 check_reset_state("1 ns after rst_n fell");
         watching = 1'b1;
         drive = 0.0;
-        model.offset_mv = (32.0 - goal) * model.lsb_mv;
+        model.offset_mv = (32.0 - goal) * model.lsb_mv + 1e3 * comparator_share();
 
         repeat (5) begin
             @(negedge clk);
@@ -327,8 +342,8 @@ module gribuf_tb;
               $sformatf("sample rose %0d times before ready, first at %0.1f ns",
                         early_sample_count, first_early_sample));
         check(drift_count == 0,
-              $sformatf("out moved by up to %0.1f uV while sample was high, in %0d holds, first ending at %0.1f ns",
-                        1e6 * worst_drift, drift_count, first_drift));
+              $sformatf("out moved up to %0.1f uV beyond its hold pedestal while sample was high, in %0d holds, %s %0.1f ns",
+                        1e6 * worst_drift, drift_count, "first ending at", first_drift));
 
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
