@@ -14,9 +14,9 @@ BLOCKS   := benches/blocks.toml
 CROSSING_CORNERS ?= slow_hot_low fast_hot_low fast_cold_high ss_passives_bcs ff_passives_wcs
 CROSSING_BENCHES ?= pm_reset pm_integrate settle local_loops tgate_charge dac6_linearity dac6_startup comparator lsup_delay lsdn_delay
 
-.PHONY: all kit netlists rtl check-rtl block crossings mismatch test plots clean model-defaults
+.PHONY: all kit netlists rtl probe-core check-rtl block crossings mismatch test plots clean model-defaults
 
-all: netlists rtl
+all: netlists rtl probe-core
 
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set"; exit 1; }
@@ -40,6 +40,14 @@ $(BUILD)/xschem/%.spice: xschem/%.sch | kit
 # cell loses its file here, since its extraction has the real ones.
 LOADED := $(basename $(notdir $(wildcard spice/loads/*.spice)))
 $(LOADED:%=$(BUILD)/xschem/%.spice): $(BUILD)/xschem/%.spice: spice/loads/%.spice
+
+# gribuf_core with its main loop broken at the OTA's inverting input, for the loop and noise decks
+probe-core: $(BUILD)/spice/gribuf_core_probe.spice
+
+$(BUILD)/spice/gribuf_core_probe.spice: spice/gribuf_core.spice benches/local_loops.py
+	@mkdir -p $(@D)
+	python3 benches/local_loops.py core $< > $@.tmp
+	mv $@.tmp $@
 
 rtl: $(BUILD)/rtl/gribuf_ctrl.vvp
 

@@ -37,28 +37,6 @@ Cbridgen logic_n 0 10f
 .save v(outp) v(vdd)
 
 .control
-* bisection on inp - inn in mV, two decisions a step so that the first clears the power-up state
-set low = -40
-set high = 40
-let step = 0
-while step < 12
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  let level = 0.5 + middle/1000
-  alter vin dc = $&level
-  tran 0.2n 300n
-  let last = length(time) - 1
-  if v(outp)[last] > v(vdd)[last]/2
-    set high = "$middle"
-  else
-    set low = "$middle"
-  end
-  destroy all
-  let step = step + 1
-end
-let offset_mv = ($low + $high)/2
-let offset_abs = abs(offset_mv)
-echo "cmp_offset_mv = $&offset_abs"
-echo "cmp_offset_signed_mv = $&offset_mv"
+.include $ROOT/benches/comparator.ctl
 .endc
 .end

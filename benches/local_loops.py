@@ -11,7 +11,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PROBE_CONTROL = ROOT / "benches" / "loop_probe.ctl"
-CORE = ROOT / "benches" / "pm_core.inc"
+CORE = ROOT / "spice" / "gribuf_core.spice"
+FIXTURE = ROOT / "benches" / "fixture.inc"
+CORE_INPUTS = ROOT / "benches" / "core_inputs.inc"
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -23,31 +25,22 @@ LOOPS = (
     ("pfold", "gp", "fp"),
 )
 
-# sources at each operating point
-COMMON = """\
-vvdd vdd 0 {vdd}
-ibias vdd ibias 10u
-vref vref 0 0.5
-vsel sel_h 0 {vdd}
-vselb sel_hb 0 0
-vtrim trim_h 0 0
-vtrimb trim_hb 0 {vdd}
-"""
-RESET = "vrst rst_h 0 {vdd}\nvrstb rst_hb 0 0\n"
-INTEGRATE = "vrst rst_h 0 0\nvrstb rst_hb 0 {vdd}\n"
-REFRESH_ON = "vrfsh rfsh_h 0 {vdd}\nvrfshb rfsh_hb 0 0\n"
-REFRESH_OFF = "vrfsh rfsh_h 0 0\nvrfshb rfsh_hb 0 {vdd}\n"
+# The OTA's instance in gribuf_core. The main loop is broken at its inverting input (sum), the
+# local loops inside the OTA that it names.
+OTA_LINE = "xota vdd vss vref sum out vbp vcn vcnr vcpr rfsh_h rfsh_hb fn fp ota"
+CORE_PORTS = ("vdd vddd 0 ibias vref bus out rst sel rfsh trim cmp_clk half "
+              "code5 code4 code3 code2 code1 code0 cmp")
 
-# The integrator has no DC path at its summing node, so a noiseless 100 MOhm resistor gives it one.
-DC_PATH = "rdc sum out 100meg noisy=0\n"
+# The integrator has no DC path at its summing node while integrating. 1 MH gives it one, a short
+# for the operating point and above 6 GOhm from 1 kHz up, where a resistor would shunt Cf.
+DC_PATH = "ldc xdut.sum out 1meg\n"
 
 # The first point is the refreshed one. With the refresh off, the shifter nodes would reach DC
-# only through the switches' leakage, so each is held at its refreshed level through 1 MH, which
-# is a short for the operating point and above 6 GOhm from 1 kHz up.
+# only through the switches' leakage, so each is held at its refreshed level through 1 MH.
 OPERATING_POINTS = (
-    ("reset", COMMON + RESET + REFRESH_ON, False),
-    ("reset_rfsh_off", COMMON + RESET + REFRESH_OFF, True),
-    ("integrate", COMMON + INTEGRATE + REFRESH_OFF + DC_PATH, True),
+    ("reset", ".param rst_on=1 rfsh_on=1\n", False),
+    ("reset_rfsh_off", ".param rst_on=1 rfsh_on=0\n", True),
+    ("integrate", ".param rst_on=0 rfsh_on=0\n" + DC_PATH, True),
 )
 SHIFTER_NODES = ("gcn", "gcp")
 
@@ -245,28 +238,40 @@ def attach_probe(fixture, cell, broken, source="fixture"):
     return "\n".join(out) + "\n", instances[0]
 
 
-def plain_core(text, source):
-    """The core with its main-loop probe taken out: vprobe's two nodes become one net."""
-    lines = logical_lines(text, source)
-    elements = [line if line.startswith(".") else Element(line, f"{source}:{n}", set())
-                for n, line in lines]
-    probes = [e for e in elements if isinstance(e, Element) and e.name.lower() == "vprobe"]
-    currents = [e for e in elements if isinstance(e, Element) and e.name.lower() == "iprobe"]
-    if len(probes) != 1 or len(currents) != 1:
-        raise BenchError(f"{source}: want one vprobe and one iprobe in the core")
-    joined, kept = probes[0].positional[:2]
-    out = []
-    for element in elements:
-        if not isinstance(element, Element):
-            out.append(element)
-            continue
-        if element in probes or element in currents:
-            continue
-        count = len(element.nodes())
-        element.positional[:count] = [kept if n.lower() == joined.lower() else n
-                                      for n in element.positional[:count]]
-        out.append(element.text())
-    return "\n".join(out) + "\n"
+def core_copy(text, name, instance, ports, source="gribuf_core"):
+    """gribuf_core copied as subcircuit name, with the OTA's line replaced by instance and ports
+    added after its own."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "gribuf_core"]]
+    if len(starts) != 1:
+        raise BenchError(f"{source}: {len(starts)} definitions of gribuf_core, want exactly one")
+    start = starts[0]
+    ends = [i for i in range(start + 1, len(lines)) if lines[i].lower().startswith(".ends")]
+    if not ends:
+        raise BenchError(f"{source}: gribuf_core has no .ends")
+    end = ends[0]
+    wanted = OTA_LINE.lower().split()
+    found = [i for i in range(start, end) if lines[i].lower().split() == wanted]
+    if len(found) != 1:
+        raise BenchError(f"{source}: {len(found)} lines '{OTA_LINE}' in gribuf_core, want exactly one")
+
+    header = start
+    while header + 1 < end and lines[header + 1].lstrip().startswith("+"):
+        header += 1
+    body = list(lines[start:end + 1])
+    body[0] = " ".join([".subckt", name] + lines[start].split()[2:])
+    body[found[0] - start] = instance
+    body[-1] = f".ends {name}"
+    body.insert(header - start + 1, "+ " + " ".join(ports))
+    return f"* gribuf_core as {name}, from {source}\n" + "\n".join(body) + "\n"
+
+
+def probe_core(text, source="gribuf_core"):
+    """The core with its main loop broken at the OTA's inverting input: the OTA's input is the new
+    port probe_load, and sum the port after it."""
+    words = OTA_LINE.split()
+    words[4] = "probe_load"
+    return core_copy(text, "gribuf_core_probe", " ".join(words), ["probe_load", "sum"], source)
 
 
 # simulation
@@ -445,6 +450,10 @@ def command_probe(arguments):
     print(f"ugf_hz = {crossover:.6g}")
 
 
+def command_core(arguments):
+    sys.stdout.write(probe_core(read(arguments.netlist, "core"), arguments.netlist))
+
+
 def command_signoff(_):
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if not os.environ.get(variable):
@@ -453,7 +462,7 @@ def command_signoff(_):
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = read(netlist_path, "netlist")
-    core = plain_core(read(CORE, "core"), str(CORE))
+    core = read(CORE, "core")
 
     _, body = read_cell(netlist, "ota", netlist_path, set(MOS_MODELS))
     nets = {n.lower() for e in body if isinstance(e, Element) for n in e.nodes()}
@@ -465,19 +474,24 @@ def command_signoff(_):
     for loop, node, drain in LOOPS:
         broken, moved, text = break_loop(netlist, "ota", node, drain, netlist_path)
         print(f"# {loop}: broken at {node}, gate of {' '.join(moved)}")
+        ota = " ".join(OTA_LINE.split()[:-1] + ["probe_load", "probe_drive", broken])
+        text += core_copy(core, "gribuf_core_loop", ota, ["probe_load", "probe_drive"], str(CORE))
         results, levels = [], None
         for point, sources, held in OPERATING_POINTS:
-            fixture, instance = attach_probe(sources + core, "ota", broken, str(CORE))
+            fixture = (".param ramp=100n vref_start=0\n" + sources
+                       + f"xdut {CORE_PORTS} probe_load probe_drive gribuf_core_loop\n"
+                       + "vprobe probe_load probe_drive dc 0 ac {probe_v}\n"
+                       + "iprobe 0 probe_load dc 0 ac {probe_i}\n")
             report = ()
             if held:
                 if levels is None:
                     failures.append(f"{loop} at {point}: no refreshed levels to hold")
                     continue
-                fixture += holds(instance, levels)
+                fixture += holds("xdut.xota", levels)
             else:
-                report = [(n, f"{instance}.{n}") for n in SHIFTER_NODES]
-            deck = probe_deck(f"gribuf local loop {loop} at {point}", [header, netlist_path],
-                              text, fixture, report)
+                report = [(n, f"xdut.xota.{n}") for n in SHIFTER_NODES]
+            deck = probe_deck(f"gribuf local loop {loop} at {point}",
+                              [header, netlist_path, CORE, FIXTURE, CORE_INPUTS], text, fixture, report)
             try:
                 pm, crossover, notes, figures = run_probe(
                     deck, folder / f"{loop}_{point}", [f"held_{n}" for n, _ in report])
@@ -517,11 +531,15 @@ def main():
                        help="deck lines around one instance of the cell; the least margin is printed last")
     probe.add_argument("--dir", default="build/loops/probe", help="run folder")
 
+    core = commands.add_parser("core", help="print gribuf_core with its main loop broken for the probe")
+    core.add_argument("netlist", help="the file that defines gribuf_core")
+
     table = commands.add_parser("margin", help="least margin of a loop gain table")
     table.add_argument("table", help="frequency, loop_db and loop_deg, as the probe writes loop.txt")
 
     dispatch(parser.parse_args(), {"break": command_break, "probe": command_probe,
-                                   "margin": command_margin, None: command_signoff})
+                                   "margin": command_margin,
+                                   "core": command_core, None: command_signoff})
 
 
 def dispatch(arguments, actions):

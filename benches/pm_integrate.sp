@@ -1,21 +1,15 @@
 gribuf pm_integrate: loop gain while integrating, through the feedback capacitor, refresh off
 .lib cornerMOShv.lib mos_tt
 .include $ROOT/spice/leaf_cells.spice
-.param vdd=3.3 probe_v=1 probe_i=0 rfsh_on=1
-vvdd vdd 0 {vdd}
-ibias vdd ibias 10u
-vref vref 0 0.5
-vrst rst_h 0 0
-vrstb rst_hb 0 {vdd}
-vsel sel_h 0 {vdd}
-vselb sel_hb 0 0
-vtrim trim_h 0 0
-vtrimb trim_hb 0 {vdd}
-vrfsh rfsh_h 0 {vdd*rfsh_on}
-vrfshb rfsh_hb 0 {vdd*(1-rfsh_on)}
-.include $ROOT/benches/pm_core.inc
-* The integrator has no DC path at its summing node, so a noiseless 100 MOhm resistor gives it one.
-rdc sum out 100meg noisy=0
+.include $ROOT/spice/gribuf_core.spice
+.param vdd=3.3 vddd=1.2 probe_v=1 probe_i=0 rst_on=0 rfsh_on=1 ramp=100n vref_start=0
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/core_inputs.inc
+.include $ROOT/benches/loop_core.inc
+
+* The integrator has no DC path at its summing node. 1 MH gives it one, as the shifter hold does:
+* a short for the operating point and above 6 GOhm from 1 kHz up, far above Cf's 80 MOhm there.
+ldc sum out 1meg
 
 * The refresh is off while integrating, with the shifter nodes held as pm_reset holds them.
 .include $ROOT/benches/shifter_hold.inc

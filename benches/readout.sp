@@ -1,60 +1,46 @@
 gribuf readout: power-up trim, then a full-scale, a dark and a half-scale pixel
 .lib cornerMOShv.lib mos_tt
-.param vdd=3.3 vddd=1.2 ramp=100n release=200n
+.param vdd=3.3 vddd=1.2 ramp=100n vref_start=0
 .include $ROOT/benches/chip.inc
 .model gribuf_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gribuf_ctrl.vvp"] delay=100p
 
-* Pixel pattern, starting when ready rises at 18.325 us: full scale, dark, half scale, dark.
-* Each bus edge is 10 ns into transfer, and each return starts at clock 38 of its pixel.
+* Pixel pattern from ready: full scale, dark, half scale, dark. Each bus edge is 10 ns into
+* transfer, and each return starts at clock 38 of its pixel.
+.param first_pixel={ready_time}
+.csparam first_pixel={first_pixel}
 vpix pix 0 pwl(0 0
-+ 18.685u 0 18.705u -2 20.225u -2 20.245u 0
-+ 22.685u 0 22.705u -1 24.225u -1 24.245u 0)
++ {first_pixel + edge_at} 0 {first_pixel + edge_at + edge_time} -2
++ {first_pixel + return_at} -2 {first_pixel + return_at + edge_time} 0
++ {first_pixel + 2*period + edge_at} 0 {first_pixel + 2*period + edge_at + edge_time} -1
++ {first_pixel + 2*period + return_at} -1 {first_pixel + 2*period + return_at + edge_time} 0)
 .control
 save out v(vref) v(vdd) xdut.xcore.sum ready sample code5 code4 code3 code2 code1 code0
-tran 2n 26.4u uic
+let stop = first_pixel + 4*period + 75n
+tran 2n $&stop uic
 
-* the pattern must not start before ready
-meas tran t_ready when v(ready)=0.6 rise=1
-let ready_lead_ns = (18.685e-6 - t_ready) * 1e9
-print ready_lead_ns
+compose steps values 2 0 1 0
+.include $ROOT/benches/pixel_error.ctl
+let signed_full_mv = signed_mv[0]
+let signed_dark1_mv = signed_mv[1]
+let signed_half_mv = signed_mv[2]
+let signed_dark2_mv = signed_mv[3]
+print signed_full_mv signed_dark1_mv signed_half_mv signed_dark2_mv
 
-* reset level and held level of each pixel, read at the end of its hold window
-meas tran vref_at find v(vref) at=18.3u
-meas tran full find v(out) at=20.32u
-meas tran dark1 find v(out) at=22.32u
-meas tran half find v(out) at=24.32u
-meas tran dark2 find v(out) at=26.32u
-meas tran reset_full find v(out) at=18.668u
-meas tran reset_dark1 find v(out) at=20.668u
-meas tran reset_half find v(out) at=22.668u
-meas tran reset_dark2 find v(out) at=24.668u
-let offset_reset_mv = (reset_full - vref_at) * 1e3
+* reset level of the first pixel, 7 ns before rst falls
+let at = first_pixel + transfer_clock*clock - 7n
+meas tran reset_full find v(out) at=$&at
+let offset_reset_mv = (reset_full - vref_at)*1e3
 print offset_reset_mv
-let signed_full_mv = (full - vref_at - 2) * 1e3
-let signed_half_mv = (half - vref_at - 1) * 1e3
-let signed_dark1_mv = (dark1 - vref_at) * 1e3
-let signed_dark2_mv = (dark2 - vref_at) * 1e3
-print signed_full_mv signed_half_mv signed_dark1_mv signed_dark2_mv
-let err_full = abs(full - vref_at - 2) * 1e3
-let err_dark1 = abs(dark1 - vref_at) * 1e3
-let err_half = abs(half - vref_at - 1) * 1e3
-let err_dark2 = abs(dark2 - vref_at) * 1e3
-print err_full err_dark1 err_half err_dark2
-let errs = unitvec(4)
-let errs[0] = err_full
-let errs[1] = err_dark1
-let errs[2] = err_half
-let errs[3] = err_dark2
-let err_mv = vecmax(errs)
-print err_mv
 
 * Summing node at the reset after the full-scale pixel. The isolated p-well of S_rst sits on sum,
 * so its junctions are the n+ at out and the n-isolation at vdd; a positive figure is forward bias.
-meas tran sum_peak max v(xdut.xcore.sum) from=20.325u to=20.675u
+let reset_from = first_pixel + period
+let reset_to = reset_from + transfer_clock*clock
+meas tran sum_peak max v(xdut.xcore.sum) from=$&reset_from to=$&reset_to
 let well_out = v(xdut.xcore.sum) - v(out)
 let well_iso = v(xdut.xcore.sum) - v(vdd)
-meas tran well_out_max max well_out from=18.325u to=26.4u
-meas tran well_iso_max max well_iso from=18.325u to=26.4u
+meas tran well_out_max max well_out from=$&first_pixel to=$&stop
+meas tran well_iso_max max well_iso from=$&first_pixel to=$&stop
 let sum_peak_v = sum_peak
 let well_forward_mv = max(well_out_max, well_iso_max) * 1e3
 print sum_peak_v well_forward_mv

@@ -2,27 +2,33 @@ gribuf settle: 2 V step on 47 pF with a 4 us transfer phase, then the reset retu
 .lib cornerMOShv.lib mos_tt
 .include $ROOT/spice/leaf_cells.spice
 .include $ROOT/spice/gribuf_core.spice
-.param vdd=3.3 vddd=1.2
+.include $ROOT/benches/timing.inc
+.include $ROOT/benches/fixture.inc
+.param vdd=3.3 vddd=1.2 ramp=100n vref_start=0
 .options method=gear reltol=1e-4
 
-* supplies from discharged nodes, bias current and reference
-vvdd vdd 0 pwl(0 0 100n {vdd})
-vvddd vddd 0 pwl(0 0 100n {vddd})
-ibias vdd ibias 10u
-vref vref_src 0 0.5
-rref vref_src vref 50
-cref vref 0 10n
-
-* Controls at the logic level with 1 ns edges: 4 us of refresh, one pixel whose transfer is
-* stretched to 4 us, and a 2 us reset after it with the refresh in its sixth clock (clock 5).
-vrst rst 0 pwl(0 0 200n 0 201n {vddd} 4.55u {vddd} 4.551u 0 8.75u 0 8.751u {vddd})
-vsel sel 0 pwl(0 0 200n 0 201n {vddd} 8.55u {vddd} 8.551u 0 8.75u 0 8.751u {vddd})
-vrfsh rfsh 0 pwl(0 0 200n 0 201n {vddd} 4.2u {vddd} 4.201u 0 4.45u 0 4.451u {vddd} 4.5u {vddd} 4.501u 0
-+ 9.0u 0 9.001u {vddd} 9.05u {vddd} 9.051u 0)
+* Controls at the logic level with 1 ns edges: two periods of refresh, one pixel whose transfer is
+* stretched to 4 us, and a period of reset after it, each pixel with the refresh in clock 5.
+* The hold before the reset is a clock longer than the sequencer's.
+.param transfer_time=4u
+.param first_pixel={release + 2*period}
+.param reset_end={first_pixel + transfer_clock*clock}
+.param hold_start={reset_end + transfer_time}
+.param second_pixel={hold_start + (pixel_clocks - hold_clock + 1)*clock}
+.param refresh_at={refresh_clock*clock}
+vrst rst 0 pwl(0 0 {release} 0 {release + 1n} {vddd} {reset_end} {vddd} {reset_end + 1n} 0
++ {second_pixel} 0 {second_pixel + 1n} {vddd})
+vsel sel 0 pwl(0 0 {release} 0 {release + 1n} {vddd} {hold_start} {vddd} {hold_start + 1n} 0
++ {second_pixel} 0 {second_pixel + 1n} {vddd})
+vrfsh rfsh 0 pwl(0 0 {release} 0 {release + 1n} {vddd} {first_pixel} {vddd} {first_pixel + 1n} 0
++ {first_pixel + refresh_at} 0 {first_pixel + refresh_at + 1n} {vddd}
++ {first_pixel + refresh_at + clock} {vddd} {first_pixel + refresh_at + clock + 1n} 0
++ {second_pixel + refresh_at} 0 {second_pixel + refresh_at + 1n} {vddd}
++ {second_pixel + refresh_at + clock} {vddd} {second_pixel + refresh_at + clock + 1n} 0)
 vtrim trim 0 0
 vcmpclk cmp_clk 0 0
 vhalf half 0 0
-vcode5 code5 0 pwl(0 0 200n 0 201n {vddd})
+vcode5 code5 0 pwl(0 0 {release} 0 {release + 1n} {vddd})
 vcode4 code4 0 0
 vcode3 code3 0 0
 vcode2 code2 0 0
@@ -30,38 +36,22 @@ vcode1 code1 0 0
 vcode0 code0 0 0
 
 * pixel: the bus edge 10 ns into transfer, the return during hold
-vpix pix 0 pwl(0 0 4.56u 0 4.58u -2 8.6u -2 8.62u 0)
-rpix pix drive 1k
-xpixel bus drive cap_cmim w=36.5u l=36.5u m=1
+.param bus_return={hold_start + (return_clock - hold_clock)*clock}
+vpix pix 0 pwl(0 0 {reset_end + edge_delay} 0 {reset_end + edge_delay + edge_time} -2
++ {bus_return} -2 {bus_return + edge_time} 0)
 
 xdut vdd vddd 0 ibias vref bus out rst sel rfsh trim cmp_clk half code5 code4 code3 code2 code1 code0 cmp gribuf_core
-* the load current through a 0 V source, for the peak output current each way
-vload out load 0
-cload load 0 47p
+
+.csparam step_at={reset_end + edge_delay}
+.csparam settled_at={hold_start - clock}
+.csparam reset_at={second_pixel}
+.csparam returned_at={second_pixel + period - clock}
 
 .control
-save out vload#branch
-tran 1n 10.75u uic
-
-* settling to 0.05% of 2 V after the bus edge
-meas tran final find v(out) at=8.5u
-let band = abs(v(out) - final)
-meas tran t_last when band=1m cross=last from=4.56u to=8.5u
-let t_settle_ns = (t_last - 4.56u) * 1e9
-print t_settle_ns
-
-* reset return from 2.5 V to within 0.5 mV
-meas tran level find v(out) at=10.7u
-let off = abs(v(out) - level)
-meas tran t_back when off=0.5m cross=last from=8.75u to=10.7u
-let t_return_ns = (t_back - 8.75u) * 1e9
-print t_return_ns
-
-meas tran i_up max vload#branch from=4.56u to=5u
-meas tran i_down min vload#branch from=8.75u to=9.2u
-let i_peak_up_ma = i_up * 1e3
-let i_peak_down_ma = -i_down * 1e3
-print i_peak_up_ma i_peak_down_ma
+save out @cload[i]
+let stop = reset_at + period
+tran 1n $&stop uic
+.include $ROOT/benches/settle.ctl
 
 * the step's settling error, for the datasheet's plot
 let error = v(out) - final

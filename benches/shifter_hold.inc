@@ -7,7 +7,7 @@
 .param gcn_held=0 gcp_held=0
 .if (rfsh_on == 0)
 vheldn heldn 0 {gcn_held}
-lheldn heldn xota.gcn 1meg
+lheldn heldn xdut.xota.gcn 1meg
 vheldp heldp 0 {gcp_held}
-lheldp heldp xota.gcp 1meg
+lheldp heldp xdut.xota.gcp 1meg
 .endif

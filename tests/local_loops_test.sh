@@ -49,6 +49,13 @@ check negative_margin near pm_deg -20 0.01 $bench margin $cases/loop_gain_unstab
 check fingers diff <($bench break $cases/local_loop_extracted.spice ota w_n v_n 2>/dev/null) \
     $cases/local_loop_extracted_broken.spice
 
+# the core with its main loop broken at the OTA's inverting input
+check probe_core diff <($bench core $cases/probe_core.spice 2>/dev/null) $cases/probe_core_broken.spice
+check probe_core_swapped_inputs fails_with "0 lines 'xota vdd vss vref sum" \
+    $bench core $cases/probe_core_swapped_inputs.spice
+check probe_core_no_core fails_with "definitions of gribuf_core" $bench core $cases/probe_core_no_core.spice
+check probe_core_missing fails_with "no_such_core" $bench core $cases/no_such_core.spice
+
 # bad input
 check missing_node fails_with "node w_q" $bench break $cases/local_loop_extracted.spice ota w_q v_n
 check missing_device fails_with "no device" $bench break $cases/local_loop_extracted.spice ota w_n x_n

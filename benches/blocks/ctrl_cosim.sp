@@ -1,13 +1,15 @@
 gribuf_ctrl sequencer in d_cosim with Icarus
 
+.include $ROOT/benches/timing.inc
 vddd vddd 0 {vddd}
 
 * clock, reset and comparator pattern
 * rst_n falls after time zero, because Icarus misses a reset that is already low when it starts
-* and would leave every output unknown until the first clock edge.
-vclk clk 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)
-vrst rst_n 0 pwl(0 {vddd} 2n {vddd} 3n 0 200n 0 201n {vddd})
-vcmp cmp 0 pulse(0 {vddd} 5.2u 1n 1n 2u 4u)
+* and would leave every output unknown until the first clock edge. cmp is high for a period around
+* the comparisons of every other trim period, from the first.
+vclk clk 0 pulse(0 {vddd} {clock_edge} 1n 1n {clock/2 - 1n} {clock})
+vrst rst_n 0 pwl(0 {vddd} 2n {vddd} 3n 0 {release} 0 {release + 1n} {vddd})
+vcmp cmp 0 pulse(0 {vddd} {sequencer_start + 2*period + compare_clock*clock - period/2} 1n 1n {period} {2*period})
 
 * logic
 .model to_logic adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p
@@ -23,7 +25,8 @@ aout [rst_d sel_d rfsh_d trim_d cmp_clk_d half_d sample_d ready_d code5_d code4_
 
 .control
 save clk rst_n cmp rst sel rfsh trim cmp_clk half sample ready code5 code4 code3 code2 code1 code0
-tran 1n 20u
+let stop = ready_time + period
+tran 1n $&stop
 
 * start of the sequencer and power-up length
 meas tran t_start when v(rfsh)=0.6 rise=1 td=100n
@@ -45,7 +48,7 @@ print trim_rst_gap_ns
 
 * rst and trim both above half supply at any time
 let both = (v(rst) gt 0.6) * (v(trim) gt 0.6)
-meas tran rst_trim_overlap max both from=100n to=20u
+meas tran rst_trim_overlap max both from=100n to=$&stop
 print rst_trim_overlap
 
 * final code, 21 for this comparator pattern

@@ -100,12 +100,7 @@ let dac_half_na = mean(i(vfn) - dc1.fn_off)*1e9
 let dac_total_ua = max(dc1.total_off, vecmax(-i(vdd)))*1e6
 echo "dac_half_na = $&dac_half_na"
 
-* half step against a code step, both as the fold current difference. A code moves units from fn
-* to fp and the half unit adds to fn, so a true half step reads +0.5.
-let fold_step = (dc1.fold_off[0] - dc1.fold_off[63])/63
-let fold_half = mean(i(vfn) - i(vfp) - dc1.fold_off)
-let dac_half_ratio = fold_half/fold_step
-echo "dac_half_ratio = $&dac_half_ratio"
+.include $ROOT/benches/half_step.ctl
 echo "dac_total_ua = $&dac_total_ua"
 
 * each folding node from 0.3 V to 0.6 V, half step still on

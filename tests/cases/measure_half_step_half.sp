@@ -1,0 +1,18 @@
+half step check: an ideal DAC whose half-step unit is half a code step (0.5)
+* Each code moves one 100 nA unit from fn to fp, and the half-step unit adds one unit to fn, so a
+* code changes the fold current difference by two units and the half step by one.
+.param unit=100n half_units=1
+vfn fn 0 0.45
+vfp fp 0 0.45
+vcode code 0 0
+vhalf half 0 0
+bfn fn 0 i = {unit}*(63 - v(code) + {half_units}*v(half))
+bfp fp 0 i = {unit}*v(code)
+.control
+dc vcode 0 63 1
+let fold_off = i(vfn) - i(vfp)
+alter vhalf dc = 1
+dc vcode 0 63 1
+.include $ROOT/benches/half_step.ctl
+.endc
+.end
