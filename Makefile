@@ -73,6 +73,25 @@ clean:
 test: all
 	tests/run
 
+# The logic on the kit's standard cells for the power deck, converted from the final netlist of
+# one run of the stock flow, the same script that the flow bench runs
+STDCELL      := $(KIT)/libs.ref/sg13g2_stdcell
+LOGIC        := $(BUILD)/logic
+FLOW_NETLIST := $(LOGIC)/work/results/ihp-sg13g2/gribuf_ctrl/base/6_final.v
+
+.PHONY: logic
+all: logic
+logic: $(LOGIC)/gribuf_ctrl.spice
+
+$(FLOW_NETLIST): rtl/gribuf_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) | kit
+	@mkdir -p $(LOGIC)
+	SIGNOFF_DIR=$(abspath $(LOGIC)) flow/run.sh > $(LOGIC)/figures.txt || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "error: the flow wrote no $@"; exit 1; }
+
+$(LOGIC)/gribuf_ctrl.spice: $(FLOW_NETLIST) flow/netlist_spice.py rtl/gribuf_ctrl.sv
+	python3 flow/netlist_spice.py $< --rtl rtl/gribuf_ctrl.sv --cells $(STDCELL)/spice/sg13g2_stdcell.spice \
+	    --models $(STDCELL)/verilog/sg13g2_stdcell.v -o $@ || { rm -f $@; exit 1; }
+
 # Datasheet plots, each from a simulation at tt, the INL curve from make linearity's tables, and
 # the schematics, which xschem draws as SVG without a display. The PNGs under doc/plots are
 # committed.
