@@ -4,6 +4,7 @@ gribuf power: supply power with the pixel clock running, at trim codes 0, 32 and
 .include $ROOT/spice/gribuf_core.spice
 .include $ROOT/benches/timing.inc
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/logic_power.inc
 .param vdd=3.3 vddd=1.2 code=32 ramp=100n vref_start=0
 * One mismatch sample at tt stalled in the isolated well's diode during the supply ramp (timestep
 * too small). A 1 TOhm shunt on every node carries it through and draws well under 1 nA in all.

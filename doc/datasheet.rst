@@ -343,6 +343,8 @@ Logic
 
 The sequencer and trim search (rtl/gribuf_ctrl.sv) go through the kit's stock OpenROAD flow by flow/run.sh at 20 MHz, timed at the flow's slow and fast Liberty corners with a 5 % derate. It takes 173 standard cells, fill excluded (27 flops, 21 port buffers and 6 clock-tree cells among them), on a core of 7065 um2 at 35 % utilisation. It routes with no violation, counting the detailed router's DRC, the antenna check and the kit's KLayout DRC deck without its density rules, which apply to the filled die rather than to a block. The worst slacks are 9.49 ns setup and 0.30 ns hold at the slow corner and 9.79 ns setup and 0.13 ns hold at the fast corner, with the flow's extracted parasitics (flow bench, CI run). Around the model, the logic bench makes 2925 checks of the phase timing, the power-up sequence, the trim search over the whole range in both signs and pixels read end to end, and none fails. The reset test, with rst_n asserted at time zero, in a trim period and in a pixel, finds no unknown output.
 
+On transistors the logic is the flow's final netlist on the kit's standard cells (make all, flow/netlist_spice.py). Clocked at 20 MHz, it draws 19.9 uW from vddd at tt over 8 clocks of its first refresh period, which the power deck adds to the core's figure (a hand run of the power deck, 810.8 uW in all with the extracted OTA). A run of the logic alone over its first 6.4 us, outside sign-off, read 20.2 uW over the whole first refresh period and 20.8 uW over the first trim period, so the deck's window reads about 4 % low. The flops and the clock tree draw nearly all of it. Inside the logic, cmp drives the A input of one sg13g2_buf_1 (input3 in the current netlist), which is the load that the comparator's level-down shifter sees.
+
 Layout
 ------
 

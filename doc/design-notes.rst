@@ -167,3 +167,9 @@ The run lengths come from this sketch of the core (not drawn, sizes in um):
 The bias bank sits on the OTA's left edge (80 um to the OTA's bias inputs, 100 um to the DAC's reference), the switches and the feedback capacitor on its right next to out and sum, and the DAC under the fold devices. The shifted code lines run past the OTA to the DAC, which makes them the longest (200 um, 20 fF). Within the cells the estimates follow the same rule: the DAC's gate line across its 72 units (20 fF) and each bit's tail in proportion to its units, the bias bank's input mirror gate along its rows (10 fF), a few fF for the switches, the comparator and the shifters, with each differential pair of nodes in the comparator loaded alike.
 
 The kit's sg13g2_buf_1 drives each level shifter. It stands for the sequencer's output cell and is placed in the core, so that every deck that drives the core, from sources or through the logic's bridges, sees a real edge and a real driver. The decision cmp is loaded by one more sg13g2_buf_1 input in the top cell, for the logic's input pin.
+
+Standard-cell logic in the power deck
+-------------------------------------
+The logic's 1700 transistors make every time step about eight times as long even while it is idle, so one code run of the power deck took 320 s instead of 38 s with the logic in it and its clock stopped. Clocked through all three runs the deck would take well over an hour (worked out, not run). The deck therefore instantiates the logic only in a short run of its own (logic=1), clocks it for 8 clocks after the sequencer starts, and adds its share to the core's figure. Its run time at tt went from 135 s to 293 s. Over 16 clocks the share reads 0.4 % higher and the deck takes 371 s.
+
+Clocked logic on transistors was hard on the solver. With the deck's 2 ns maximum step, runs stopped with a timestep too small on a rising clock edge at tt, whether the clock was the sine of the whole-chip decks or a pulse, and on a clock edge in the supply ramp at slow, where every node of the logic sat near half supply. The logic's run now holds its step to 0.5 ns and starts the clock after the ramp, and it has run through at tt, slow and fast. The trapezoidal method also ran through at tt but read 5 % higher, so we kept gear. reltol is eased to 1e-3 in this run only, which saves about 40 % of its time and moves the share by 0.3 %.

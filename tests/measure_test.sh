@@ -40,6 +40,7 @@ check comparator_no_output voided $cases/measure_comparator_no_output.sp cmp_off
 # worst power code, first and last
 check power_worst_first figure_near $cases/measure_power_worst_first.sp p_uw 1209 1
 check power_worst_last figure_near $cases/measure_power_worst_last.sp p_uw 1209 1
+check power_logic_share figure_near $cases/measure_power_logic_share.sp p_uw 1255 1
 check power_no_vddd voided $cases/measure_power_no_vddd.sp p_uw
 
 # noise sum of two resistor runs

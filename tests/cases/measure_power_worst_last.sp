@@ -10,6 +10,7 @@ rload vdd 0 {10k*(2 - code/63)}
 rlogic vddd 0 12k
 .control
 save vdd vddd vvdd#branch vvddd#branch
+set logic_uw = 0
 .include $ROOT/benches/power.ctl
 .endc
 .end
