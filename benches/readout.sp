@@ -45,6 +45,11 @@ let sum_peak_v = sum_peak
 let well_forward_mv = max(well_out_max, well_iso_max) * 1e3
 print sum_peak_v well_forward_mv
 
+* deepest dip of the summing node at a bus edge, which the switch charge deck must reach
+meas tran sum_dip min v(xdut.xcore.sum) from=$&first_pixel to=$&stop
+let sum_dip_v = sum_dip
+print sum_dip_v
+
 let last = length(time) - 1
 let trim_code = 32*(v(code5)[last] gt 0.6) + 16*(v(code4)[last] gt 0.6) + 8*(v(code3)[last] gt 0.6) + 4*(v(code2)[last] gt 0.6) + 2*(v(code1)[last] gt 0.6) + (v(code0)[last] gt 0.6)
 print trim_code
