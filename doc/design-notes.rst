@@ -147,6 +147,26 @@ Comparator deck with a longer step
 ----------------------------------
 Letting the comparator deck's step grow to 2 ns between clock edges halved its run time and moved three seeds at tt by at most one bisection step. Over the 60 seeds of a CI run, though, three runs at tt stopped with a timestep too small on the clock input of its level shifter, so the deck is back to a step of at most 0.2 ns, which has run every seed so far.
 
+One fixture and one timing for the decks
+----------------------------------------
+Every whole-chip and core deck now takes its supplies, bias current, reference, pixel capacitor and load from benches/fixture.inc, and every pixel time from benches/timing.inc, whose clock numbers tests/timing_test.sh holds to the sequencer's localparams and its clock to the flow's constraint. Each supply has a dc value and a PWL, and this ngspice takes the dc value for .op, .ac and .noise and the PWL from zero in a transient with uic (checked by a run). The figures at tt (schematic leaf cells, extracted OTA) are the same as before to the digits that signoff prints, with one exception: startup reads 1.064 mV instead of 1.059 mV. That move is the solver's alone. In a copy of the same run with the load capacitor moved after the gribuf instance, as the deck used to list it, it reads 1.059 mV again. A 0 V source in series with the load, as the settle deck had for the load current, moved the trim deck's residual from 0.0323 to 0.0367 mV in the same way, so the fixture has the bare capacitor and the settle deck reads its current as @cload[i].
+
+The trim deck now runs to 18.35 us instead of 16.7 us, because it must see ready. Run side by side with the old deck, it took 119 s against 116 s.
+
+Loop and noise benches on the real core
+---------------------------------------
+pm_reset, pm_integrate, noise and local_loops now simulate gribuf_core itself, with its level shifters, driven from vddd-level sources (benches/core_inputs.inc). The loop probe breaks the main loop at the OTA's inverting input in a copy of the core that make builds from spice/gribuf_core.spice, and the local loops break the OTA inside another such copy. Both fail when the OTA's line is not found as it is written. At tt the shifters move pm_reset from 60.994 to 60.995 deg, pm_integrate from 81.417 to 81.422 deg and the local loops by at most 0.01 deg. The noise deck with the 100 MOhm DC path reads 162.93 uV on the real core, as it did on the copy.
+
+The summing node's DC path is now 1 MH from sum to out in the noise, pm_integrate and local-loop decks, as the shifter hold already used. The integrating noise rises from 96.65 to 96.99 uV and the estimate from 162.93 to 163.13 uV at tt and 85 C, because the resistor no longer shunts Cf at the bottom of the band.
+
+The real core doubles the devices in each operating point, and every one of these decks needs gmin stepping. Run side by side with the old decks, pm_reset takes 20 s against 12 s, pm_integrate 8 s against 6 s, noise 8 s against 4 s and local_loops 92 s against 56 s. KLU took about a quarter off, but it reports a singular matrix on the first try of the operating point, which the local-loop and model benches treat as a failed run, so the decks keep the sparse solver.
+
+Checks that a stopped search and a wider band fail
+--------------------------------------------------
+The trim deck fails unless it sees six comparator clocks and then ready (benches/trim.ctl), and the readout and startup decks fail unless ready rises before the first bus edge (benches/pixel_error.ctl). Each figure of these files uses the gate's measures, so a run without them prints no figure and ends with an ngspice error. We ran a copy of the trim deck with rst_n held low, so that the sequencer never leaves power-up, once through `signoff sim` at tt on a configuration under build/scratch. The log held "Error: measure t_search when(WHEN) : out of interval", and signoff printed "trim tt: the measure t_search, t_ready found nothing, and other figures rest on it" and exited with 1. The same run reads the output 6.11 mV above vref at the end, the untrimmed offset at code 32.
+
+We also ran tests/measure_test.sh once on a copy of benches/settle.ctl with its band at 2 mV (0.1% of the step) instead of 1 mV. The settling test failed with "t_settle_ns = 3.251650e+02, want 357.74", and the other 35 tests passed, since the reset return has its own band. Neither copy is kept.
+
 Wire loads between blocks
 -------------------------
 Only the OTA is drawn, so the nets between blocks carry estimated loads in spice/gribuf_core.spice, and each cell that is still a schematic carries its own internal estimates in spice/loads/, which the netlist rule puts inside the cell's subcircuit. A cell's file goes once the cell is drawn, and the core's estimates go once the core is drawn. Every estimate is a run length times 0.1 fF/um, an assumed figure for a minimum-width lower metal line with neighbours on both sides, not one taken from an extraction. For scale, the OTA's extraction puts 4 to 77 fF of wiring on each of its signal nets in a cell about 140 um across (664 fF in all).
