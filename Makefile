@@ -81,6 +81,8 @@ crossings: netlists rtl layout
 	@rm -rf $(BUILD)/crossings
 	@$(MAKE) --no-print-directory -k -j $$(nproc) $(CROSSING_RUNS) || \
 	    { echo "error: these runs failed, see $(BUILD)/crossings:"; ls $(BUILD)/crossings/*/*.failed; exit 1; }
+	python3 doc/tables/crossings.py $(BUILD)/crossings > $(BUILD)/crossings/table.rst
+	@echo "the corners record's table is in $(BUILD)/crossings/table.rst"
 
 $(BUILD)/crossings/%.log:
 	@mkdir -p $(@D)
