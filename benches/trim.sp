@@ -12,7 +12,7 @@ esave none
 save out v(vref) ready xdut.cmp_clk code5 code4 code3 code2 code1 code0
 * The logic's edges set the step, so it may stretch to half a clock period between them. The run
 * goes on until ready has risen, which the trim figures need.
-let stop = ready_time + 25n
+let stop = ready_time + 2*clock
 tran 25n $&stop uic
 .include $ROOT/benches/trim.ctl
 
