@@ -36,7 +36,9 @@ Vbus bus_source 0 0.5
 Vunit unit_source 0 pwl(0 0 700n 0.7)
 Xunit unit_source 0 cap_cmim w=36.5u l=36.5u m=1
 
-* bus edge dip with S_rst and S_trim off, out at 2.5 V and at 0.5 V
+* Bus edge dip with S_rst and S_trim off, out at 2.5 V and at 0.5 V. The readout deck prints the
+* summing node's deepest dip, which is -0.303 V at slow, -0.292 V at tt and -0.284 V at fast (a
+* sign-off run, extracted OTA), so the dip here is held a little deeper than any of them.
 Vdip dip_source 0 PWL(0 0.5 500n 0.5 510n -0.33 560n -0.33 570n 0.5)
 Vsense_sum_high dip_source sum_high 0
 Vsense_bus_high dip_source bus_high 0
