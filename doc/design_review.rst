@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases by hand. A second review of the plan added two cases (R1 and R2). The table keeps each finding with the run that now covers it. Figures are from the sign-off run of the last clean-clone CI run, with the OTA extracted from its layout and the other blocks on their schematics, at tt unless named.
+The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases by hand. A second review of the plan added two cases (R1 and R2). The table keeps each finding with the run that now covers it. Figures are from the sign-off run of the CI run of this revision, with the OTA extracted from its layout and the other blocks on their schematics, at tt unless named.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,12 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - A dark pixel after a full-scale one. Reset must return about 98 pC, so at 0.5 mA the refresh starts unsettled and the next pixel inherits the residue.
      - Breaks readout at slow
      - Class AB output for about 1 mA each way, refresh in one clock only (clock 5 since AS2).
-     - The settle deck prints the reset return time (188 ns at tt, 191 ns at slow, 199 ns at fast), which ends before the refresh starts 250 ns into reset. The readout deck reads a dark pixel after the full-scale one (0.40 mV at tt, 0.56 mV at slow, 0.15 mV at fast).
+     - The settle deck prints the reset return time (187 ns at tt, 190 ns at slow, 198 ns at fast), which ends before the refresh starts 250 ns into reset. The readout deck reads a dark pixel after the full-scale one (0.49 mV at tt, 0.63 mV at slow, 0.26 mV at fast).
    * - DR2
      - The refresh loads the driver gate near the loop's crossover and costs reset phase margin.
      - Breaks pm_reset
      - Refresh through 30 kOhm of rhigh, about 160 ns with the 5.4 pF shifters. Two refresh-only periods at power-up.
-     - pm_reset prints both cases and reports the worse (60.2 deg at slow, with the refresh off 0.8 to 1.0 deg below the refresh on). The startup deck starts from discharged nodes with a 1 us supply ramp (1.57 mV worst pixel, at fast, in the last CI run).
+     - pm_reset prints both cases and reports the worse (60.1 deg at slow, with the refresh off 0.7 to 0.9 deg below the refresh on). The startup deck starts from discharged nodes with a 1 us supply ramp (1.43 mV worst pixel, at fast).
    * - DR3
      - Six MSB-first decisions truncate, leaving up to a whole step.
      - Breaks offset_trimmed
@@ -35,7 +35,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - S_sel opens on the virtual ground with no dummy, leaving about 1 mV on a dark pixel.
      - Breaks readout_typical
      - Dummies on the sum side of S_rst and S_sel, sized from the simulated charge split.
-     - The dummies were resized in the core with the level shifters' edges, leaving under 0.01 mV on a dark pixel at tt. The readout deck reads dark pixels after trim (0.40 mV at tt, 0.56 mV worst at slow).
+     - The dummies were resized in the core with the level shifters' edges, leaving under 0.01 mV on a dark pixel at tt. The readout deck reads dark pixels after trim (0.52 mV at tt, 0.64 mV worst at slow).
    * - DR6
      - A bus edge during a trim step drives S_sel's junction forward.
      - Breaks trim and readout
@@ -45,7 +45,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - A DAC with a fixed current moves the OTA's bias with the code.
      - Breaks power_stretch
      - Each bit steers its units between the folding nodes.
-     - The power deck runs codes 0, 32 and 63 (790, 781 and 791 uW at tt). power_stretch (600 uW) is still missed.
+     - The power deck runs codes 0, 32 and 63 (791, 782 and 792 uW at tt for the core, 811 uW in all with the logic). power_stretch (600 uW) is still missed.
    * - DR8
      - The OTA's noise on the summing node is frozen at reset and was missing from the budget.
      - Breaks noise
@@ -89,7 +89,7 @@ Before the OTA was drawn, the whole buffer as built was reviewed once more by a 
      - At the reset after a full-scale pixel sum rises to about 2.2 V. S_trim's NMOS had its body on sum in the isolated p-well and its other side on vref, so that junction was forward biased by about 1.7 V, and in silicon it is also the emitter of a vertical NPN.
      - Silicon risk to readout_typical
      - S_trim's body is at vss, outside the well, which leaves only S_rst and its dummy in it.
-     - The readout deck prints the peak of sum at that reset (2.25 V at tt, extracted) and the largest forward bias of any junction in the well. That is S_rst's own drain junction at out, forward biased by up to 0.26 V (slow) for some 27 ns while the reset current flows from sum to out through the switch, and it stays listed in signoff/pending. S_trim's leakage at the bus-edge dip rose from 0.53 to 1.30 fC at fast (tgate_charge), so it was not widened. Its gate now follows sum while it is off, which leaves 0.49 fC.
+     - The readout deck prints the peak of sum at that reset (2.25 V at tt, extracted) and the largest forward bias of any junction in the well. That is S_rst's own drain junction at out, forward biased by up to 0.265 V (slow) for some 27 ns while the reset current flows from sum to out through the switch, and it stays listed in signoff/pending. S_trim's leakage at the bus-edge dip rose from 0.53 to 1.30 fC at fast (tgate_charge), so it was not widened. Its gate now follows sum while it is off, which leaves 0.49 fC.
    * - AS2
      - Capacitance from inn to out adds to Cf, and the refresh edges in clock 6 land on the edge that opens S_rst, so their coupling into inn is frozen on every pixel.
      - Breaks readout_typical once extracted
@@ -104,7 +104,7 @@ Before the OTA was drawn, the whole buffer as built was reviewed once more by a 
      - The shifters put the output cascodes' gate capacitance and the layout's on the mirror nodes, and 150 fF on gcn and gcp took pm_reset at slow from 58.3 to 55.8 deg.
      - Breaks pm_reset at slow once extracted
      - Output mirror ratio 6 instead of 7, output cascodes of 72 um and 120 um instead of 120 um and 200 um, and nothing drawn under the shifters.
-     - pm_reset at slow read 64.9 deg on the schematic after the fix, then 60.7 deg with the local loops compensated, and 60.2 deg with the OTA extracted. ota_pm_unity reads 64.7 deg at slow on the extracted OTA.
+     - pm_reset at slow read 64.9 deg on the schematic after the fix, then 60.7 deg with the local loops compensated, 60.2 deg with the OTA extracted, and 60.1 deg with the kit buffers and the estimated wire loads of every net. ota_pm_unity reads 64.7 deg at slow on the extracted OTA.
    * - AS5
      - A full-scale pixel at fast process, 3.0 V and 85 C, where the PMOS output device and its cascode share 0.5 V.
      - Risk to readout at that crossing
@@ -114,6 +114,80 @@ Before the OTA was drawn, the whole buffer as built was reviewed once more by a 
      - Each class AB cell holds its loop device through a loop of its own, and each fold sink closes a follower loop. Broken at their high-impedance nodes, three of them had 18 to 25 deg at tt on the schematic, and a kick into w_p rang at 72 MHz.
      - Ringing at every corner, and a risk of oscillation over process and layout
      - A 30 kOhm zero and 7 x 7 um in each cell's compensation, and 10 x 10 um on gp.
-     - The local_loops bench breaks each loop in a copy of the OTA as simulated, at reset with the refresh on and off and while integrating. Its rows hold each to 45 deg at every corner (56.3 deg worst, the P fold at slow, extracted).
+     - The local_loops bench breaks each loop in a copy of the OTA as simulated, at reset with the refresh on and off and while integrating. Its rows hold each to 45 deg at every corner (53.0 deg worst, the P fold at slow, extracted; 56.3 deg before the kit buffers and the estimated wire loads of this revision).
 
 We hold every local loop to 45 deg. A local loop closes as a pole pair near its crossover, and at 45 deg that pair has a damping factor of about 0.42. It then peaks by 2.4 dB, and its ringing falls to 0.05% within 7.6/(0.42 x 2 pi f_c), which is 50 to 65 ns for the cells and the N fold, which cross at 45 to 60 MHz, and about 36 ns for the P fold near 80 MHz. That is well inside the main loop's own linear settling to the same accuracy, about 155 ns for its 8 MHz crossover, so a local loop at 45 deg adds no tail that the settling row could see. Below 30 deg the damping factor falls under 0.3, the ringing outlasts the main loop's settling, and the peak of about 6 dB at 60 MHz comes within some 15 dB of the main loop's unity gain.
+
+Review of the signed-off buffer
+-------------------------------
+
+After sign-off the whole buffer was read once more against the specification's verification rules by a reviewer who had no part in it, who also ran its own decks beside the project's on the extracted OTA. SB1, SB2, SB4, SB5, SB7, SB8 and SB9 are mended here. SB3 and SB6 need the output stage and the DAC to change, and SB10 to SB12 change the switches and the DAC before those are drawn, so these five are recorded with the figures that hold them and stay open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SB1
+     - A sequencer stuck at power-up keeps code 32, so both trim rows can pass with no search when a seed's untrimmed offset is under 1 mV.
+     - A gating row that could not fail as it should
+     - The trim deck's measurement needs six comparator clocks and ready, and the readout and startup decks need ready before the first bus edge, or the run is void.
+     - benches/trim.ctl and benches/pixel_error.ctl, with tests on ideal decks (tests/measure_test.sh: five decisions, no ready, ready after the first bus edge). A copy of the trim deck with rst_n held low failed its run through `signoff sim` (run once, recorded in the design notes).
+   * - SB2
+     - The deck measurements that gate rows had no tests, so a doubled band, a swapped edge or a swapped sign would pass unseen.
+     - Figures that could be wrong unseen
+     - Each measurement is an included control file, tested on ideal decks with known answers, worst values in both orders and a missing vector.
+     - tests/measure_test.sh runs each control file (settle, pixel_error, trim, comparator, power, noise_sum, pm_reset, half_step) on ideal decks. With the settling band doubled in a copy of benches/settle.ctl, its test failed (run once, recorded in the design notes).
+   * - SB3
+     - Reset after a full-scale pixel at ss, 85 C, 3.0 V with the OTA extracted: the output returns after the refresh starts at 250 ns.
+     - Breaks the refresh rule at a crossing
+     - Open. The output stage that brings the stretch power in must also bring the return before the refresh.
+     - The settle deck at every crossing in both views, in the corners record. Open, and listed in signoff/pending.
+   * - SB4
+     - Ideal bridges and sources drove the level shifters, and only sum, bus and out carried wire loads.
+     - Optimistic figures on the schematic cells
+     - A kit sg13g2_buf_1 drives every level shifter in every deck of the core, the logic's input cell loads cmp, an unknown logic output drives mid-rail, and every net between blocks and inside each undrawn cell carries an estimated load.
+     - Every whole-chip and core deck through spice/gribuf_core.spice and spice/gribuf.spice. In the sign-off run of this revision readout_typical reads 0.95 mV and settling 282 ns at fast, with the OTA extracted. The estimates and the floorplan sketch they come from are in the design notes.
+   * - SB5
+     - The power deck left out the sequencer.
+     - Power under-reported
+     - The flow's final netlist of the logic, on the kit's standard cells, is clocked beside the core in the power deck.
+     - The power deck prints p_logic_uw (19.9 uW at tt) and adds it to p_uw (811 uW at tt in the sign-off run of this revision). The share's measurement is tested on an ideal stand-in (tests/run, logic_share).
+   * - SB6
+     - The DAC's step is fixed while the input pair's transconductance falls with temperature, so a trimmed offset drifts as the die warms.
+     - Risk to the trimmed offset over temperature
+     - Open. The DAC's unit current is to follow the cells' bias.
+     - The model bench's DAC step at each corner (0.413 mV at slow, 0.432 mV at tt, 0.485 mV at fast). Open, and listed in signoff/pending.
+   * - SB7
+     - The model's trim parameters were constants, and the logic bench ran on defaults that were not this buffer.
+     - The logic bench proved the search against another buffer
+     - The model bench fits the DAC step, the decision gain and the comparator's offset at each corner, and `make model-defaults` writes the tt fit as the model's defaults.
+     - The model bench prints lsb_mv, trim_gain and cmp_offset_mv at each corner, tested in tests/model_test.sh. The logic bench passes on the generated defaults (0 of 2925 checks failed).
+   * - SB8
+     - 100 MOhm across Cf lowered the noise gain at 1 kHz by about 22%.
+     - Small
+     - A 1 MH inductor closes the summing node's DC path.
+     - The noise deck reads 97.1 uV integrating and 163.4 uV in all at tt and 85 C in the sign-off run of this revision.
+   * - SB9
+     - The logic bench's script took its bench from the environment, the switch charge deck had ideal capacitors and a fixed dip, and the DAC deck an ideal reference and fixed folding nodes.
+     - Figures that did not follow their corner
+     - Arguments in logic.sh, the kit's MIM unit and the readout deck's deepest dip in the switch deck, the bias bank and the core's folding-node levels in the DAC deck.
+     - tests/logic_test.sh passes the arguments and holds that the old variables change nothing. tgate_charge reads 0.49 fC at fast with -0.33 V against the readout deck's deepest -0.303 V (slow). dac6_linearity reads its half step as 0.50 at every corner with the folding nodes at the core's levels (0.31 V at tt).
+   * - SB10
+     - At the reset after a bright pixel, S_trim's NMOS, whose gate follows sum while it is off, conducts from sum into vref.
+     - Crosstalk from bright pixels through the reference
+     - Open. A second NMOS in series on S_trim's vref side with its gate at vss when off, and a row on the charge into vref.
+     - None yet. Listed in signoff/pending.
+   * - SB11
+     - The decision gain at the last trim step is about 35, not the plan's 75, so the comparator row no longer protects offset_trimmed on its own.
+     - Costs margin on offset_trimmed
+     - Open. A higher decision gain, and the comparator row's limit defended with the measured gain.
+     - The model bench fits trim_gain at each corner (34.7 at tt, 32.2 at slow, 33.9 at fast). Listed in signoff/pending.
+   * - SB12
+     - The trim range is about +-13.8 mV at tt against the specification's "about +-20 mV".
+     - A third short of the trim range
+     - Open. About 40% more DAC step, kept out of the output's quiescent current.
+     - The model bench fits lsb_mv at each corner. Listed in signoff/pending.

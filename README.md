@@ -19,43 +19,43 @@ gribuf is the analog video output of an infrared line-sensor readout chip on IHP
 
 ## Results
 
-Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. The extracted column is the sign-off run of the last clean-clone CI run (1547 s for the whole of `.ci/run` on 8 cores in the last run and 1426 s in the one before it on the same figures, SIGNOFF PASS for both configurations), in which the OTA is its drawn layout, extracted by signoff with capacitance only, and the other blocks are their schematics. The schematic column is one `signoff sim signoff/gribuf.toml` of every simulated bench with `--schematic` on the same revision, in which every block is its xschem netlist. The model column is the real-number model, fitted at each corner by the model bench in the CI run. The OTA's schematic carries no wire loads of its own, and the core's estimates on sum, bus and out stand for the wiring between blocks, which is not drawn. The run time is the longest run of the bench in the 1426 s CI run, with 8 at once on 8 cores.
+Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. Every figure is from the sign-off run in the CI run of this revision (`.ci/run` on a clean clone, SIGNOFF PASS for both configurations), in which the OTA is its drawn layout, extracted by signoff with capacitance only, and the other blocks are their schematics with estimated wire loads, driven through the kit's standard-cell buffers. The model column is the real-number model, fitted at each corner by the model bench of the same run. No run with every block on its schematic was made for this revision. The run time is the longest run of the bench in that CI run, with 8 at once on 8 cores.
 
-| Row | Limit | Schematic | Extracted OTA | Model | Bench | Run time |
-| --- | --- | --- | --- | --- | --- | --- |
-| readout_typical | 2 mV | 1.03 mV | 1.07 mV | | benches/readout.sp | 208 s |
-| readout, every corner | 4 mV | 1.23 mV (fast) | 1.57 mV (fast) | | benches/readout.sp | |
-| startup, every corner | 5 mV | 1.22 mV (fast) | 1.57 mV (fast) | | benches/startup.sp | 179 s |
-| settling | 1500 ns | 293 ns (fast) | 282 ns (fast) | 365 ns (fast) | benches/settle.sp | 72 s |
-| settling_stretch | 1000 ns | 293 ns (fast) | 282 ns (fast) | 365 ns (fast) | benches/settle.sp | |
-| reset_return (plan budget, stretch) | 300 ns | 197 ns (fast) | 198 ns (fast) | | benches/settle.sp | |
-| peak_current_up (project row) | 1 mA | 1.25 mA (slow) | 1.28 mA (slow) | | benches/settle.sp | |
-| peak_current_down (project row) | 1 mA | 3.46 mA (slow) | 3.32 mA (slow) | | benches/settle.sp | |
-| pm_reset, refresh on and off | 55 deg | 60.7 deg (slow) | 60.2 deg (slow) | | benches/pm_reset.sp | 9 s |
-| pm_integrate | 55 deg | 81.7 deg (tt) | 81.4 deg (tt) | | benches/pm_integrate.sp | 6 s |
-| ota_pm_unity, OTA alone (signoff/ota.toml) | 55 deg | 65.2 deg (slow) | 64.7 deg (slow) | | benches/ota_loop.sp | 3 s |
-| pm_ncell, pm_pcell, pm_nfold, pm_pfold (project rows) | 45 deg | 60.9, 59.0, 63.4, 51.5 deg | 66.7, 64.5, 65.6, 56.3 deg | | benches/local_loops.py | 64 s |
-| offset_trimmed, 30 seeds at tt and slow | 1 mV | 0.40 mV (slow) | 0.29 mV (tt) | | benches/trim.sp | 121 s a seed |
-| trim_in_range, 30 seeds at tt and slow | 1 LSB | 18 LSB (tt) | 18 LSB (slow) | | benches/trim.sp | |
-| offset_untrimmed (stretch), 30 seeds at tt and slow | 20 mV | 6.34 mV (tt) | 5.97 mV (tt) | | benches/trim.sp | |
-| comparator_offset (project row), 30 seeds at tt and slow | 15 mV | 9.83 mV (tt) | 9.83 mV (tt) | | benches/comparator.sp | 14 s a seed |
-| half_step (project row) | 0.45 to 0.55 | 0.50 | 0.50 | | benches/blocks/dac6_linearity.sp | 2 s |
-| c_inn_out (signoff/ota.toml) | 0.2 fF | no wiring | 0 fF | | benches/ota_coupling.py | 1 s |
-| noise, tt at 85 C (estimate) | 200 uV | 166 uV | 163 uV | | benches/noise.sp | 4 s |
-| power, codes 0, 32 and 63 | 1000 uW | 788 uW | 791 uW | | benches/power.sp | 136 s |
-| power_stretch | 600 uW | 788 uW (not met) | 791 uW (not met) | | benches/power.sp | |
-| inl, over 21 levels | 0.05 % | 0.036 % (fast, model) | | 0.033 % (fast) | benches/model.py | 84 s |
-| model_agreement, four pixels | 2 mV | 0.71 mV (fast, model) | | 0.64 mV (fast) | benches/model.py | |
+| Row | Limit | Extracted OTA | Model | Bench | Run time |
+| --- | --- | --- | --- | --- | --- |
+| readout_typical | 2 mV | 0.95 mV | | benches/readout.sp | @readout@ |
+| readout, every corner | 4 mV | 1.42 mV (fast) | | benches/readout.sp | |
+| startup, every corner | 5 mV | 1.43 mV (fast) | | benches/startup.sp | @startup@ |
+| settling | 1500 ns | 282 ns (fast) | 365 ns (fast) | benches/settle.sp | @settle@ |
+| settling_stretch | 1000 ns | 282 ns (fast) | 365 ns (fast) | benches/settle.sp | |
+| reset_return (plan budget, stretch) | 300 ns | 198 ns (fast) | | benches/settle.sp | |
+| peak_current_up (project row) | 1 mA | 1.28 mA (slow) | | benches/settle.sp | |
+| peak_current_down (project row) | 1 mA | 3.30 mA (slow) | | benches/settle.sp | |
+| pm_reset, refresh on and off | 55 deg | 60.1 deg (slow) | | benches/pm_reset.sp | @pm_reset@ |
+| pm_integrate | 55 deg | 81.4 deg (tt) | | benches/pm_integrate.sp | @pm_integrate@ |
+| ota_pm_unity, OTA alone (signoff/ota.toml) | 55 deg | @ota_pm@ (slow) | | benches/ota_loop.sp | |
+| pm_ncell, pm_pcell, pm_nfold, pm_pfold (project rows) | 45 deg | 66.8, 64.6, 63.1, 53.0 deg | | benches/local_loops.py | @local_loops@ |
+| offset_trimmed, 30 seeds at tt and slow | 1 mV | @offset@ | | benches/trim.sp | @trim@ a seed |
+| trim_in_range, 30 seeds at tt and slow | 1 LSB | @margin@ | | benches/trim.sp | |
+| offset_untrimmed (stretch), 30 seeds at tt and slow | 20 mV | @untrimmed@ | | benches/trim.sp | |
+| comparator_offset (project row), 30 seeds at tt and slow | 15 mV | 9.78 mV (tt) | | benches/comparator.sp | @comparator@ a seed |
+| half_step (project row) | 0.45 to 0.55 | 0.50 | | benches/blocks/dac6_linearity.sp | @dac6_linearity@ |
+| c_inn_out (signoff/ota.toml) | 0.2 fF | @c_inn_out@ | | benches/ota_coupling.py | |
+| noise, tt at 85 C (estimate) | 200 uV | 163 uV | | benches/noise.sp | @noise@ |
+| power, codes 0, 32 and 63, logic included | 1000 uW | 811 uW | | benches/power.sp | @power@ |
+| power_stretch | 600 uW | 811 uW (not met) | | benches/power.sp | |
+| inl, over 21 levels | 0.05 % | | 0.034 % (fast) | benches/model.py | @model@ |
+| model_agreement, four pixels | 2 mV | | 0.65 mV (fast) | benches/model.py | |
 
 | Logic row | Limit | Figure | Bench | Run time |
 | --- | --- | --- | --- | --- |
-| logic_bench | 0 checks | 0 of 2925 checks failed | benches/logic.sh (tb/gribuf_tb.sv) | 2 s with the reset test |
+| logic_bench | 0 checks | 0 of 2925 checks failed | benches/logic.sh (tb/gribuf_tb.sv) | @logic@ with the reset test |
 | logic_reset | 0 outputs | 0 outputs unknown | benches/logic.sh (tb/gribuf_reset_tb.sv) | |
-| flow_violations | 0 | 0 | flow/run.sh | 119 s |
+| flow_violations | 0 | 0 | flow/run.sh | @flow@ |
 | slack_setup_slow, slack_hold_slow | 0 ns | 9.49 ns, 0.30 ns | flow/run.sh | |
 | slack_setup_fast, slack_hold_fast | 0 ns | 9.79 ns, 0.13 ns | flow/run.sh | |
 
-The model column of inl and model_agreement is the model fitted to the core with the extracted OTA, and the schematic column the same model fitted to the schematic. The model's settling time is that of its single-pole loop with the measured slew rates, so it reads about a quarter slower than the transistors. The noise figure is the integrating .noise (97 uV), the OTA noise frozen at reset (106 uV) and the reset kT/C (77 uV) added in quadrature, on the extracted OTA. It is an estimate, because ngspice has no periodic noise analysis. The drawn OTA passes DRC and LVS in signoff/ota.toml, takes 19024 um2 and adds 664 fF of wiring capacitance. The logic takes 173 standard cells on 7065 um2 of core in the stock flow. All four planted faults (two in circuits, one in the layout, one in the logic) were caught in the CI run. The corner crossings and the spread over mismatch are recorded in doc/corners.rst, and the model's INL over 201 levels in doc/linearity.rst. Three items stay unmet after three recorded attempts each (doc/attempts/): the stretch power, the plan's leakage budget at the bus-edge dip, and a forward-biased junction in the summing node's well. signoff/pending gives each with its best figure.
+The model's settling time is that of its single-pole loop with the measured slew rates, so it reads about a quarter slower than the transistors. The noise figure is the integrating .noise (97 uV), the OTA noise frozen at reset (107 uV) and the reset kT/C (77 uV) added in quadrature. It is an estimate, because ngspice has no periodic noise analysis. The power figure is the core's worst code (792 uW at code 63) and the logic's 19.9 uW, which the power deck takes from the flow's netlist on the kit's standard cells in a short run of its own. The drawn OTA passes DRC and LVS in signoff/ota.toml, takes 19024 um2 and adds 664 fF of wiring capacitance. The logic takes 173 standard cells on 7065 um2 of core in the stock flow. @faults@ The corner crossings and the spread over mismatch are recorded in doc/corners.rst, and the model's INL over 201 levels in doc/linearity.rst. signoff/pending lists every item that is not met, each with its figure: the stretch power, the plan's leakage budget at the bus-edge dip and a forward-biased junction in the summing node's well (each after three recorded attempts under doc/attempts/), the findings of the last review that the next changes of the output stage, the switches and the DAC are to mend, and the benches' CPU time.
 
 ![Readout at tt](doc/plots/readout.png)
 
@@ -76,7 +76,7 @@ make test                                                          # the project
 
 The first builds the leaf netlists from the schematics, the OTA's layout, the logic for d_cosim and, through one run of the stock flow (about 2.5 minutes on one thread), the logic on the kit's standard cells for the power deck, then reads a full-scale, a dark and a half-scale pixel after the power-up trim and prints each pixel's error. The second runs the tests of the project's own measurements (the decks' measurement control files, loop probe, local loops, couplings, the model bench, the flow's reports, the conversion of the flow's netlist to SPICE, the logic bench's script and the run-time report of CI), the check of the decks' pixel timing against the logic and its clock constraint, the logic bench and reset test, and the checks of bad input, and ends with a line `tests: N passed, M failed`.
 
-Block decks (benches/blocks/) run by hand through benches/blocks.toml, which has the specification's corners and the crossings of its ranges, as in `signoff sim benches/blocks.toml tgate_charge --corner slow` or `make block DECK=benches/blocks/tgate_charge.sp CORNER=slow`. `make crossings` runs the block and loop decks once at each crossing corner and keeps every log under build/crossings. `make mismatch` runs the settle and power decks over 30 seeds at tt and slow with the drawn OTA. `make linearity` fits the model at the three corners and reads it over 201 levels into doc/linearity.rst, and `make plots` draws the datasheet's curves from simulations at tt (it needs matplotlib and ImageMagick's magick).
+Block decks (benches/blocks/) run by hand through benches/blocks.toml, which has the specification's corners and the crossings of its ranges, as in `signoff sim benches/blocks.toml tgate_charge --corner slow` or `make block DECK=benches/blocks/tgate_charge.sp CORNER=slow`. `make crossings` runs the block and loop decks once at each crossing corner, with every block on its schematic and again with the OTA drawn and extracted (benches/blocks_drawn.toml), keeps every log under build/crossings and writes the corners record's table from them. `make model-defaults` fits the model at tt and writes its defaults (model/gribuf_model_defaults.svh), which the logic bench runs on. `make mismatch` runs the settle and power decks over 30 seeds at tt and slow with the drawn OTA. `make linearity` fits the model at the three corners and reads it over 201 levels into doc/linearity.rst, and `make plots` draws the datasheet's curves from simulations at tt (it needs matplotlib and ImageMagick's magick).
 
 The project needs `signoff`, the sign-off command of this machine. `signoff run signoff/gribuf.toml` runs every bench at the typical, slow and fast corners and over the mismatch samples, holds each figure to the specification and checks that each planted fault is caught. Only a last line of SIGNOFF PASS is signed off. signoff/ota.toml signs off the drawn OTA alone (DRC, LVS, extraction and its loop at unity feedback). Both end with SIGNOFF PASS in the CI run. signoff/pending lists every item that is not met, with its reason. CI (`.ci/run`) builds everything, runs `make test`, runs signoff on each configuration in signoff/, prints the run time of each bench from its run folders, and prints signoff/pending.
 
