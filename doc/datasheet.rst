@@ -131,154 +131,130 @@ At power-up the two refresh periods charge the level shifters from empty. In eac
 Results
 -------
 
-Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. The schematic column is `signoff sim signoff/gribuf.toml` of every bench with `--schematic`, in which every block is its xschem netlist. The extracted column is the sign-off run of the last clean-clone CI run, in which the OTA is its drawn layout extracted with capacitance only and every other block is its schematic. The model column is the real-number model of the same run, fitted at each corner by the model bench. The OTA alone (ota_pm_unity, c_inn_out) is signed off by signoff/ota.toml.
+Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. Every figure is from the sign-off run in the clean-clone CI run of this revision, in which the OTA is its drawn layout extracted with capacitance only and every other block is its schematic with estimated wire loads, driven through the kit's standard-cell buffers. The model column is the real-number model of the same run, fitted at each corner by the model bench. No run with every block on its schematic was made for this revision. The OTA alone (ota_pm_unity, c_inn_out) is signed off by signoff/ota.toml.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Schematic
      - Extracted OTA
      - Model
      - Bench
    * - readout_typical
      - 2 mV
-     - 1.03 mV
-     - 1.07 mV
+     - 0.95 mV
      -
      - benches/readout.sp
    * - readout, every corner
      - 4 mV
-     - 1.23 mV (fast)
-     - 1.57 mV (fast)
+     - 1.42 mV (fast)
      -
      - benches/readout.sp
    * - startup, every corner
      - 5 mV
-     - 1.22 mV (fast)
-     - 1.57 mV (fast)
+     - 1.43 mV (fast)
      -
      - benches/startup.sp
    * - settling
      - 1500 ns
-     - 293 ns (fast)
      - 282 ns (fast)
      - 365 ns (fast)
      - benches/settle.sp
    * - settling_stretch
      - 1000 ns
-     - 293 ns (fast)
      - 282 ns (fast)
      - 365 ns (fast)
      - benches/settle.sp
    * - reset_return (plan budget, stretch)
      - 300 ns
-     - 197 ns (fast)
      - 198 ns (fast)
      -
      - benches/settle.sp
    * - peak_current_up (project row)
      - 1 mA
-     - 1.25 mA (slow)
      - 1.28 mA (slow)
      -
      - benches/settle.sp
    * - peak_current_down (project row)
      - 1 mA
-     - 3.46 mA (slow)
-     - 3.32 mA (slow)
+     - 3.30 mA (slow)
      -
      - benches/settle.sp
    * - pm_reset, refresh on and off
      - 55 deg
-     - 60.7 deg (slow)
-     - 60.2 deg (slow)
+     - 60.1 deg (slow)
      -
      - benches/pm_reset.sp
    * - pm_integrate
      - 55 deg
-     - 81.7 deg (tt)
      - 81.4 deg (tt)
      -
      - benches/pm_integrate.sp
    * - ota_pm_unity, OTA alone (signoff/ota.toml)
      - 55 deg
-     - 65.2 deg (slow)
      - 64.7 deg (slow)
      -
      - benches/ota_loop.sp
    * - pm_ncell, pm_pcell, pm_nfold, pm_pfold (project rows)
      - 45 deg
-     - 60.9, 59.0, 63.4, 51.5 deg
-     - 66.7, 64.5, 65.6, 56.3 deg
+     - 66.8, 64.6, 63.1, 53.0 deg
      -
      - benches/local_loops.py
    * - offset_trimmed, 30 seeds at tt and slow
      - 1 mV
-     - 0.40 mV (slow)
-     - 0.29 mV (tt)
+     - 0.31 mV (tt)
      -
      - benches/trim.sp
    * - trim_in_range, 30 seeds at tt and slow
      - 1 LSB
      - 18 LSB (tt)
-     - 18 LSB (slow)
      -
      - benches/trim.sp
    * - offset_untrimmed (stretch), 30 seeds at tt and slow
      - 20 mV
-     - 6.34 mV (tt)
      - 5.97 mV (tt)
      -
      - benches/trim.sp
    * - comparator_offset (project row), 30 seeds at tt and slow
      - 15 mV
-     - 9.83 mV (tt)
-     - 9.83 mV (tt)
+     - 9.78 mV (tt)
      -
      - benches/comparator.sp
    * - half_step (project row)
      - 0.45 to 0.55
      - 0.50
-     - 0.50
      -
      - benches/blocks/dac6_linearity.sp
    * - c_inn_out (signoff/ota.toml)
      - 0.2 fF
-     - no wiring
      - 0 fF
      -
      - benches/ota_coupling.py
    * - noise, tt at 85 C (estimate)
      - 200 uV
-     - 166 uV
      - 163 uV
      -
      - benches/noise.sp
-   * - power, codes 0, 32 and 63
+   * - power, codes 0, 32 and 63, logic included
      - 1000 uW
-     - 788 uW
-     - 791 uW
+     - 811 uW
      -
      - benches/power.sp
    * - power_stretch
      - 600 uW
-     - 788 uW (not met)
-     - 791 uW (not met)
+     - 811 uW (not met)
      -
      - benches/power.sp
    * - inl, over 21 levels
      - 0.05 %
-     - 0.036 % (fast, model)
      -
-     - 0.033 % (fast)
+     - 0.034 % (fast)
      - benches/model.py
    * - model_agreement, four pixels
      - 2 mV
-     - 0.71 mV (fast, model)
      -
-     - 0.64 mV (fast)
+     - 0.65 mV (fast)
      - benches/model.py
 
 .. list-table::
@@ -309,7 +285,7 @@ Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hb
      - 9.79 ns, 0.13 ns
      - flow/run.sh
 
-The model column of inl and model_agreement is the model fitted to the core with the extracted OTA, and the schematic column the same model fitted to the schematic. Over 201 levels the model's INL is 0.015 % at tt, 0.011 % at slow and 0.033 % at fast (`make linearity`, extracted OTA, linearity record). The model's settling time is that of its single-pole loop with the measured slew rates, so it reads about a quarter slower than the transistors. All four planted faults (a quarter half-step in the DAC, a low NMOS cascode reference in the bias bank that fails inl, a missing riser in the OTA's layout and the half step left off in the search) were caught in the CI run.
+Over 201 levels the model's INL is 0.015 % at tt, 0.011 % at slow and 0.033 % at fast (`make linearity` on the revision before the kit buffers and wire loads, linearity record). The model's settling time is that of its single-pole loop with the measured slew rates, so it reads about a quarter slower than the transistors. All four planted faults (a quarter half-step in the DAC, a low NMOS cascode reference in the bias bank that fails inl, a missing riser in the OTA's layout and the half step left off in the search) were caught in the CI run. The power figure is the core's worst code (792 uW at code 63 at tt) and the logic's 19.9 uW on transistors. The model bench also fits the trim DAC's step (0.413, 0.432 and 0.485 mV a code at slow, tt and fast, which is a range of about +-13 to +-15 mV), the decision gain at the last trim step (32.2, 34.7 and 33.9) and the comparator's offset without mismatch (0.14, 0.21 and 0.29 mV).
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. It adds the integrating .noise, the OTA noise frozen at reset and the reset kT/C in quadrature. The corner crossings and the spread of the class AB stage over mismatch are recorded in the corners record (doc/corners.rst), and the model's INL over 201 levels at each corner in the linearity record (doc/linearity.rst).
 
@@ -343,7 +319,7 @@ Logic
 
 The sequencer and trim search (rtl/gribuf_ctrl.sv) go through the kit's stock OpenROAD flow by flow/run.sh at 20 MHz, timed at the flow's slow and fast Liberty corners with a 5 % derate. It takes 173 standard cells, fill excluded (27 flops, 21 port buffers and 6 clock-tree cells among them), on a core of 7065 um2 at 35 % utilisation. It routes with no violation, counting the detailed router's DRC, the antenna check and the kit's KLayout DRC deck without its density rules, which apply to the filled die rather than to a block. The worst slacks are 9.49 ns setup and 0.30 ns hold at the slow corner and 9.79 ns setup and 0.13 ns hold at the fast corner, with the flow's extracted parasitics (flow bench, CI run). Around the model, the logic bench makes 2925 checks of the phase timing, the power-up sequence, the trim search over the whole range in both signs and pixels read end to end, and none fails. The reset test, with rst_n asserted at time zero, in a trim period and in a pixel, finds no unknown output.
 
-On transistors the logic is the flow's final netlist on the kit's standard cells (make all, flow/netlist_spice.py). Clocked at 20 MHz, it draws 19.9 uW from vddd at tt over 8 clocks of its first refresh period, which the power deck adds to the core's figure (a hand run of the power deck, 810.8 uW in all with the extracted OTA). A run of the logic alone over its first 6.4 us, outside sign-off, read 20.2 uW over the whole first refresh period and 20.8 uW over the first trim period, so the deck's window reads about 4 % low. The flops and the clock tree draw nearly all of it. Inside the logic, cmp drives the A input of one sg13g2_buf_1 (input3 in the current netlist), which is the load that the comparator's level-down shifter sees.
+On transistors the logic is the flow's final netlist on the kit's standard cells (make all, flow/netlist_spice.py). Clocked at 20 MHz, it draws 19.9 uW from vddd at tt over 8 clocks of its first refresh period, which the power deck adds to the core's figure (811.4 uW in all at tt in the sign-off run of this revision). A run of the logic alone over its first 6.4 us, outside sign-off, read 20.2 uW over the whole first refresh period and 20.8 uW over the first trim period, so the deck's window reads about 4 % low. The flops and the clock tree draw nearly all of it. Inside the logic, cmp drives the A input of one sg13g2_buf_1 (input3 in the current netlist), which is the load that the comparator's level-down shifter sees.
 
 Layout
 ------
