@@ -43,107 +43,107 @@ The specification's corners are tt (3.3 V, 27 C), slow (ss with res, cap and hbt
      - 1.2 V
      - 27 C
 
-Crossings on the schematic
---------------------------
+Crossings in both views
+-----------------------
 
-Every figure below is from the schematic (leaf netlists from xschem, estimated wire loads), one run a bench and corner through `signoff sim benches/blocks.toml BENCH --corner slow_hot_low,fast_hot_low,fast_cold_high,ss_passives_bcs,ff_passives_wcs`, which is what `make crossings` runs. The OTA's loop decks (pm_reset, pm_integrate, settle, local_loops) ran on the final OTA, with its local loops compensated. The switch, DAC, comparator and shifter decks ran once the switches had S_trim's body at vss and the DAC its whole half-step unit, and those blocks have not changed since. The comparator ran without mismatch, so its figure is its systematic offset.
+Every figure below is from one `make crossings` of this revision, which runs each bench once at each crossing with every block on its schematic (benches/blocks.toml) and again with the OTA drawn and extracted with capacitance only (benches/blocks_drawn.toml). Each cell gives the schematic figure and then the extracted one. The other blocks are their schematics with estimated wire loads in both views, so the decks without the OTA read the same in both. The table is written by doc/tables/crossings.py from the runs' logs. The comparator ran without mismatch, so its figure is its systematic offset.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench and figure
+   * - Bench and figure, schematic / extracted OTA
      - slow_hot_low
      - fast_hot_low
      - fast_cold_high
      - ss_passives_bcs
      - ff_passives_wcs
    * - pm_reset, deg (55 at least)
-     - 60.0
-     - 61.5
-     - 62.6
-     - 62.0
-     - 61.1
+     - 60.5 / 59.5
+     - 62.0 / 61.0
+     - 63.0 / 62.1
+     - 62.4 / 61.4
+     - 61.6 / 60.7
    * - pm_integrate, deg (55 at least)
-     - 81.9
-     - 81.9
-     - 81.6
-     - 81.9
-     - 81.4
+     - 82.2 / 81.7
+     - 82.2 / 81.7
+     - 81.8 / 81.4
+     - 82.2 / 81.7
+     - 81.6 / 81.2
    * - local loops, N cell, P cell, N fold, P fold, deg (45 at least)
-     - 76.8, 76.0, 65.7, 55.5
-     - 61.0, 59.3, 66.4, 51.4
-     - 63.1, 60.7, 64.2, 54.3
-     - 63.8, 61.8, 64.6, 53.5
-     - 77.8, 76.0, 64.6, 55.2
+     - 76.7, 76.9, 64.9, 52.8 / 80.9, 79.9, 65.3, 54.7
+     - 60.5, 59.9, 65.2, 49.2 / 66.8, 64.8, 65.5, 53.1
+     - 62.1, 61.2, 63.4, 49.3 / 69.8, 66.8, 63.4, 53.4
+     - 63.3, 62.7, 63.7, 49.4 / 69.4, 67.1, 63.9, 53.3
+     - 76.5, 75.6, 63.8, 52.3 / 83.3, 81.0, 64.0, 53.9
    * - settle, settling time, ns (1500 at most)
-     - 317
-     - 305
-     - 246
-     - 281
-     - 255
-   * - settle, reset return to 0.5 mV, ns
-     - 233
-     - 206
-     - 165
-     - 187
-     - 189
+     - 314 / 307
+     - 302 / 295
+     - 240 / 235
+     - 276 / 271
+     - 250 / 244
+   * - settle, reset return to 0.5 mV, ns (refresh at 250)
+     - 308 / 313
+     - 202 / 205
+     - 161 / 163
+     - 183 / 186
+     - 185 / 187
    * - settle, peak current up, mA (1 at least)
-     - 1.14
-     - 1.32
-     - 1.52
-     - 1.28
-     - 1.42
+     - 1.16 / 1.16
+     - 1.35 / 1.35
+     - 1.58 / 1.57
+     - 1.32 / 1.31
+     - 1.46 / 1.45
    * - settle, peak current down, mA (1 at least)
-     - 2.95
-     - 3.52
-     - 4.32
-     - 3.66
-     - 3.73
+     - 2.96 / 2.83
+     - 3.52 / 3.34
+     - 4.32 / 4.07
+     - 3.66 / 3.46
+     - 3.72 / 3.54
    * - tgate_charge, leakage at the bus-edge dip, fC
-     - 0.14
-     - 1.29
-     - 0.03
-     - 0.01
-     - 0.12
+     - 0.06 / 0.06
+     - 0.48 / 0.48
+     - 0.02 / 0.02
+     - 0.01 / 0.01
+     - 0.05 / 0.05
    * - dac6_linearity, half step in code steps (0.45 to 0.55)
-     - 0.50
-     - 0.50
-     - 0.50
-     - 0.50
-     - 0.50
+     - 0.50 / 0.50
+     - 0.50 / 0.50
+     - 0.50 / 0.50
+     - 0.50 / 0.50
+     - 0.50 / 0.50
    * - dac6_startup, settling after power-up, us
-     - 3.16
-     - 3.21
-     - 2.65
-     - 2.78
-     - 2.83
+     - 3.19 / 3.19
+     - 3.24 / 3.24
+     - 2.68 / 2.68
+     - 2.81 / 2.81
+     - 2.85 / 2.85
    * - comparator, systematic offset, mV
-     - 1.24
-     - 2.06
-     - 2.20
-     - 1.61
-     - 1.88
+     - 1.18 / 1.18
+     - 1.88 / 1.88
+     - 2.26 / 2.26
+     - 1.59 / 1.59
+     - 1.88 / 1.88
    * - lsup_delay, rise and fall, ns
-     - 3.31, 3.28
-     - 2.65, 2.52
-     - 1.69, 1.57
-     - 2.55, 2.49
-     - 2.04, 1.90
+     - 3.66, 3.65 / 3.66, 3.65
+     - 2.95, 2.84 / 2.95, 2.84
+     - 1.87, 1.76 / 1.87, 1.76
+     - 2.80, 2.76 / 2.80, 2.76
+     - 2.26, 2.14 / 2.26, 2.14
    * - lsdn_delay, rise and fall, ns
-     - 0.88, 0.26
-     - 0.65, 0.20
-     - 0.48, 0.15
-     - 0.71, 0.23
-     - 0.55, 0.17
+     - 0.95, 0.29 / 0.95, 0.29
+     - 0.69, 0.23 / 0.69, 0.23
+     - 0.51, 0.17 / 0.51, 0.17
+     - 0.77, 0.26 / 0.77, 0.26
+     - 0.58, 0.20 / 0.58, 0.20
 
-Every block works at every crossing and meets every row that its bench carries. Two figures are worth a note. The reset return at slow_hot_low takes 233 ns, which still ends before the refresh starts in clock 5, 250 ns into reset, but with only 17 ns to spare. The switches lost 1.29 fC at fast_hot_low during the bus-edge dip, against the plan's 0.4 fC, most of it S_trim's, whose body is at vss. With S_trim's gate now tied to sum while it is off (see the design notes) the same deck reads 0.48 fC there and 0.49 fC at fast (schematic, run after the table above), nearly all of it S_rst's, about 0.25 mV on a full-scale pixel, and the item stays in signoff/pending.
+Every block works at every crossing and meets every row that its bench carries, with one exception to the plan's refresh rule. At slow_hot_low the reset return takes 308 ns on the schematic and 313 ns with the OTA extracted, after the refresh starts in clock 5, 250 ns into reset. Before the kit buffers and the wire loads of this revision it took 233 ns on the schematic. The output stage is to change for the stretch power, and that change must bring the return forward, so the item stays in signoff/pending (sb3_return_after_refresh). The readout row at that crossing was not run for this revision. The P fold's local loop reads 49.2 deg at fast_hot_low on the schematic, the least of any local loop, against its 45 deg row. The switches lose 0.48 fC at fast_hot_low during the bus-edge dip, against the plan's 0.4 fC, nearly all of it S_rst's, and that item stays in signoff/pending too.
 
-The whole buffer was also read at fast process, 3.0 V and 85 C, where the PMOS output device and its cascode share 0.5 V at full scale (`signoff sim signoff/gribuf.toml readout --corner fast --at vdd=3.0 --at temp=85`, schematic, before the local loops were compensated). The full-scale pixel reads 1.65 mV low, the dark pixels 0.43 mV high, within the 4 mV of the readout row.
+The whole buffer was also read at fast process, 3.0 V and 85 C, where the PMOS output device and its cascode share 0.5 V at full scale (`signoff sim signoff/gribuf.toml readout --corner fast --at vdd=3.0 --at temp=85`, schematic, before the local loops were compensated and before this revision). The full-scale pixel read 1.65 mV low, the dark pixels 0.43 mV high, within the 4 mV of the readout row.
 
 Class AB stage over mismatch
 ----------------------------
 
-The original buffer lost output current in some units to mismatch, so we ran the settle and power decks over the same 30 fixed seeds at tt and at slow, with the drawn OTA extracted (`make mismatch`, which is `signoff sim benches/mismatch.toml settle power --samples 30`). Its rows hold every seed to the peak current rows (1 mA each way), to a reset return before the refresh starts 250 ns into reset, and to the power row (1000 uW).
+The original buffer lost output current in some units to mismatch, so we ran (on the revision before the kit buffers and wire loads, not rerun since) the settle and power decks over the same 30 fixed seeds at tt and at slow, with the drawn OTA extracted (`make mismatch`, which is `signoff sim benches/mismatch.toml settle power --samples 30`). Its rows hold every seed to the peak current rows (1 mA each way), to a reset return before the refresh starts 250 ns into reset, and to the power row (1000 uW).
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the corners record's crossing table from the logs of make crossings."""
+"""Writes the corners record's crossing table from the run logs of make crossings."""
 
 import re
 import sys
@@ -31,26 +31,35 @@ class TableError(Exception):
     pass
 
 
-def figures(log, bench, corner):
-    """The figures that signoff sim prints on the line 'BENCH CORNER: name=value, ...'."""
+def figures(log):
+    """The figures that a run prints as 'name = number' in its log, the last of each name."""
     if not log.is_file():
         raise TableError(f"no log {log}")
-    lines = [line for line in log.read_text().splitlines() if line.startswith(f"{bench} {corner}: ")]
-    if len(lines) != 1:
-        raise TableError(f"{log} holds {len(lines)} lines of figures, not one")
     values = {}
-    for item in lines[0].split(": ", 1)[1].split(", "):
-        match = re.fullmatch(r"([a-z_0-9]+)=(-?[0-9.]+(?:e[-+]?[0-9]+)?)(?:\.\.-?[0-9.e+-]+)?", item)
+    for line in log.read_text().splitlines():
+        match = re.match(r"([a-z_0-9]+)\s+=\s+(\S+)", line)
         if not match:
-            raise TableError(f"{log}: cannot read '{item}'")
-        values[match.group(1)] = float(match.group(2))
+            continue
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise TableError(f"{log}: cannot read '{line.strip()}'") from None
     return values
+
+
+def run_log(folder, view, bench, corner):
+    """The log of one crossing run: run.log for a deck, command.log for a command bench."""
+    run = folder / view / f"{bench}.{corner}" / "spec" / bench / corner
+    logs = [run / name for name in ("run.log", "command.log") if (run / name).is_file()]
+    if len(logs) != 1:
+        raise TableError(f"{run} holds {len(logs)} run logs, not one")
+    return logs[0]
 
 
 def cell(folder, bench, corner, names, digits):
     parts = []
     for view in VIEWS:
-        values = figures(folder / view / f"{bench}.{corner}.log", bench, corner)
+        values = figures(run_log(folder, view, bench, corner))
         missing = [name for name in names if name not in values]
         if missing:
             raise TableError(f"{bench} at {corner} ({view}) printed no {' '.join(missing)}")
