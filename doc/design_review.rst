@@ -145,7 +145,7 @@ After sign-off the whole buffer was read once more against the specification's v
      - Reset after a full-scale pixel at ss, 85 C, 3.0 V with the OTA extracted: the output returns after the refresh starts at 250 ns.
      - Breaks the refresh rule at a crossing
      - Open. The output stage that brings the stretch power in must also bring the return before the refresh.
-     - The settle deck at every crossing in both views, in the corners record. Open, and listed in signoff/pending.
+     - The settle deck at every crossing in both views, in the corners record: 313 ns at slow_hot_low with the OTA extracted, 308 ns on the schematic. Open, and listed in signoff/pending.
    * - SB4
      - Ideal bridges and sources drove the level shifters, and only sum, bus and out carried wire loads.
      - Optimistic figures on the schematic cells
