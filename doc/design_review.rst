@@ -60,7 +60,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Sixty trim runs and a fault on the trim row would push CI past 30 minutes.
      - Risk to CI time
      - The trim deck runs the 18 us power-up only, and no fault aims at the trim row.
-     - .ci/run prints its run time and each bench's (1426 s on 8 cores in the last clean-clone run, of which the 60 trim runs took 6702 s of run time, once the whole-chip decks' clock became a sine).
+     - .ci/run prints its run time, each bench's and their sum. The clean-clone CI run of this revision took 2429 s on 8 cores, of which the 60 trim runs took 9776 s of run time, and the benches 236 CPU-minutes in all, over the aim of 30 minutes and the budget of 180 CPU-minutes, which signoff/pending lists.
    * - R1
      - A PMOS signal device feeding a fixed fold sink subtracts, so the output mirror gets at most the sink current and the peak output current falls to about 128 uA.
      - Breaks reset return
