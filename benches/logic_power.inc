@@ -1,13 +1,12 @@
 * The sequencer on the kit's standard cells beside the core, for the power deck
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* The deck includes spice/leaf_cells.spice, with the kit's cells, and benches/timing.inc first.
 .include $ROOT/build/logic/gribuf_ctrl.spice
-.include $ROOT/benches/timing.inc
 
 * The logic is only instantiated while logic=1, in a short run of its own ahead of the deck's
 * runs. Its 1700 transistors make every time step about eight times as long even when it is idle,
 * so it is left out of the core's runs, and its share is added to their figure.
 .param logic=0
-.param logic_release=200n
+.param logic_release={release}
 .param logic_clocks=8
 .csparam logic_clocks={logic_clocks}
 .csparam logic_stop={sequencer_start + (logic_clocks + 1)*clock}
