@@ -193,3 +193,11 @@ Standard-cell logic in the power deck
 The logic's 1700 transistors make every time step about eight times as long even while it is idle, so one code run of the power deck took 320 s instead of 38 s with the logic in it and its clock stopped. Clocked through all three runs the deck would take well over an hour (worked out, not run). The deck therefore instantiates the logic only in a short run of its own (logic=1), clocks it for 8 clocks after the sequencer starts, and adds its share to the core's figure. Its run time at tt went from 135 s to 293 s. Over 16 clocks the share reads 0.4 % higher and the deck takes 371 s.
 
 Clocked logic on transistors was hard on the solver. With the deck's 2 ns maximum step, runs stopped with a timestep too small on a rising clock edge at tt, whether the clock was the sine of the whole-chip decks or a pulse, and on a clock edge in the supply ramp at slow, where every node of the logic sat near half supply. The logic's run now holds its step to 0.5 ns and starts the clock after the ramp, and it has run through at tt, slow and fast. The trapezoidal method also ran through at tt but read 5 % higher, so we kept gear. reltol is eased to 1e-3 in this run only, which saves about 40 % of its time and moves the share by 0.3 %.
+
+Trim deck stopped before ready
+------------------------------
+The first sign-off run with the search gate void 3 of 60 trim runs (tt seeds 23 and 27, slow seed 23), because the deck stopped 25 ns after ready's clock edge and ready crossed mid-rail only at 18.351 us in those seeds (seed 23 at tt, rerun by hand on signoff's generated deck with a later stop). The deck's 25 ns steps let the logic's output land up to 26 ns after its edge. The deck now runs two clocks past ready, and the CI run that followed read all 60 seeds.
+
+No operating point for a core beside the DAC
+--------------------------------------------
+The DAC deck first took its folding-node levels from an operating point of a core placed beside the DAC. Gmin and source stepping both failed, and the transient fallback left the DC sweeps without a solution. The core now reaches its reset levels in a 6 us transient from discharged nodes, and its supplies are zero at DC, so that the sweeps see it off.
