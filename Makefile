@@ -100,7 +100,8 @@ test: all
 	tests/run
 
 # The logic on the kit's standard cells for the power deck, converted from the final netlist of
-# one run of the stock flow, the same script that the flow bench runs
+# one run of the stock flow, the same script that the flow bench runs, stopped before the DRC and
+# timing that only the flow bench reads
 STDCELL      := $(KIT)/libs.ref/sg13g2_stdcell
 LOGIC        := $(BUILD)/logic
 FLOW_NETLIST := $(LOGIC)/work/results/ihp-sg13g2/gribuf_ctrl/base/6_final.v
@@ -111,7 +112,7 @@ logic: $(LOGIC)/gribuf_ctrl.spice
 
 $(FLOW_NETLIST): rtl/gribuf_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) | kit
 	@mkdir -p $(LOGIC)
-	SIGNOFF_DIR=$(abspath $(LOGIC)) flow/run.sh > $(LOGIC)/figures.txt || { rm -f $@; exit 1; }
+	SIGNOFF_DIR=$(abspath $(LOGIC)) flow/run.sh size > $(LOGIC)/figures.txt || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "error: the flow wrote no $@"; exit 1; }
 
 $(LOGIC)/gribuf_ctrl.spice: $(FLOW_NETLIST) flow/netlist_spice.py rtl/gribuf_ctrl.sv

@@ -12,6 +12,13 @@
 * KLU runs these decks about a tenth faster than the sparse solver, to the same figures.
 .options klu
 
+* The logic's XSPICE devices make ngspice lower trtol from 7 to 1 for the whole circuit. We keep 7,
+* which runs these decks in a little over half the time points (design notes). Every deck that
+* includes this file gets the setting from this control block, which runs before its own.
+.control
+set xtrtol=7
+.endc
+
 * clock, and a reset asserted once the supplies are up, because Icarus misses a reset already low at time zero
 * The clock is a sine that crosses vddd/2 rising half a nanosecond after each clock edge, where the
 * logic's input bridge squares it. A pulse source's corners made the solver restart at every clock

@@ -201,3 +201,37 @@ The first sign-off run with the search gate void 3 of 60 trim runs (tt seeds 23 
 No operating point for a core beside the DAC
 --------------------------------------------
 The DAC deck first took its folding-node levels from an operating point of a core placed beside the DAC. Gmin and source stepping both failed, and the transient fallback left the DC sweeps without a solution. The core now reaches its reset levels in a 6 us transient from discharged nodes, and its supplies are zero at DC, so that the sweeps see it off.
+
+Time step of the whole-chip decks
+---------------------------------
+The benches took 236 CPU-minutes in the CI run before this change, against a budget of 180, and the 60 trim runs took 163 s each of it. ngspice lowers trtol from 7 to 1 for the whole circuit as soon as a deck holds an XSPICE device, and the logic's d_cosim and bridges are such devices, so every whole-chip deck ran its analog part on a time step control seven times tighter than every other deck of the project. benches/chip.inc now sets xtrtol=7 in a control block of its own, which runs before the deck's own and keeps the default. We compared both settings through `signoff sim` with the OTA extracted, each deck at each of its corners (8 runs at once on 8 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Runs
+     - Time points
+     - Run time
+     - Largest change of a figure
+   * - trim
+     - 30 seeds at tt and at slow
+     - 12700 to 7100 a run
+     - 10158 s to 5739 s in all
+     - code unchanged in 59 seeds; offset after trim 0.03 mV; offset before trim 1.3 uV
+   * - readout
+     - tt, slow, fast
+     - 28500 to 21200
+     - 249 s to 189 s at tt
+     - pixel error 11 uV (fast, 1.424 to 1.435 mV)
+   * - startup
+     - tt, slow, fast
+     - 24800 to 18500
+     - 220 s to 147 s at tt
+     - pixel error 11 uV (slow, 0.846 to 0.835 mV)
+
+One trim seed (tt, seed 8) ends one code higher, at 19 instead of 18, and its trimmed offset reads 0.145 mV instead of 0.308 mV. Its last decision was a near tie, with the output 0.24 mV from vref at the decision before and 0.82 mV after, which is under 25 uV at the input with the decision gain of about 35. Either code is a correct outcome of the search. The worst trimmed offset over the 60 seeds is 0.302 mV instead of 0.308 mV, and the least code margin stays 18.
+
+We also tried KLU on the settle and power decks, which use the sparse solver. The settle deck ran 9 % faster with the same figures, which is not worth a change. The power deck, whose logic run holds the flow's netlist on transistors, had not finished after 11 minutes at any corner with KLU, against about 5 minutes with the sparse solver, so we stopped it and both decks keep the sparse solver.
+
+The build ran the flow script whole for the power deck's netlist, with its KLayout DRC and its timing at both corners, which only the flow bench reads. `flow/run.sh size` now stops after the stock flow and prints the logic's area and cell count, and `make all` takes 78 s instead of 147 s. The netlist and its SPICE conversion are the same files to the byte.

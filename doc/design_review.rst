@@ -191,3 +191,22 @@ After sign-off the whole buffer was read once more against the specification's v
      - A third short of the trim range
      - Open. About 40% more DAC step, kept out of the output's quiescent current.
      - The model bench fits lsb_mv at each corner. Listed in signoff/pending.
+
+Observation at the review of the repairs
+----------------------------------------
+
+One readout deck at slow with the OTA extracted was read as waveforms after the repairs above. No row fails, and the finding is kept because the output stage is the next thing to change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SB13
+     - While the output slews, the folding node on the slewing side cycles between about 0.15 and 1.3 V in 10 to 17 ns cycles (fn at the reset after a full-scale pixel, fp at the full-scale bus edge), and the cascode gate on that side follows it through its shifter, gcn up to 2.4 V and gcp down to 0.63 V, returning in 100 to 150 ns. At ss, 85 C, 3.0 V the slew lasts past the start of the refresh (SB3).
+     - No row fails; a large-signal behaviour that the local-loop margins do not show
+     - Open. The new output stage is shown on the same nodes in slew, with the cascode gates back at their refreshed level before the refresh starts, at every crossing.
+     - None yet; the design notes record the N fold's cycling in the settle deck at slow. Listed in signoff/pending.

@@ -76,7 +76,16 @@ def drc_items(path):
     return len(items.findall("item"))
 
 
+def size(arguments):
+    return [
+        ("area_um2", metric(arguments.final, "finish__design__core__area")),
+        ("cells", metric(arguments.final, "finish__design__instance__count__stdcell", whole=True)),
+    ]
+
+
 def figures(arguments):
+    if arguments.size_only:
+        return size(arguments)
     setup_slow, hold_slow = worst_slacks(arguments.slow)
     setup_fast, hold_fast = worst_slacks(arguments.fast)
     violations = (
@@ -90,19 +99,24 @@ def figures(arguments):
         ("hold_slow_ns", hold_slow),
         ("setup_fast_ns", setup_fast),
         ("hold_fast_ns", hold_fast),
-        ("area_um2", metric(arguments.final, "finish__design__core__area")),
-        ("cells", metric(arguments.final, "finish__design__instance__count__stdcell", whole=True)),
-    ]
+    ] + size(arguments)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--slow", required=True, help="report_checks at the slow corner")
-    parser.add_argument("--fast", required=True, help="report_checks at the fast corner")
-    parser.add_argument("--route", required=True, help="metrics of the detailed route")
+    parser.add_argument("--slow", help="report_checks at the slow corner")
+    parser.add_argument("--fast", help="report_checks at the fast corner")
+    parser.add_argument("--route", help="metrics of the detailed route")
     parser.add_argument("--final", required=True, help="metrics of the final report")
-    parser.add_argument("--drc", required=True, help="KLayout DRC report database")
+    parser.add_argument("--drc", help="KLayout DRC report database")
+    parser.add_argument("--size-only", action="store_true",
+                        help="area and cells alone, from a run of the flow without DRC and timing")
     arguments = parser.parse_args()
+    reports = {"--slow": arguments.slow, "--fast": arguments.fast, "--route": arguments.route, "--drc": arguments.drc}
+    if arguments.size_only and any(reports.values()):
+        parser.error("--size-only reads the final report alone")
+    if not arguments.size_only and not all(reports.values()):
+        parser.error(f"the reports {', '.join(name for name, path in reports.items() if not path)} are missing")
     try:
         lines = figures(arguments)
     except ReportError as error:

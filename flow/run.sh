@@ -7,6 +7,11 @@ root=$PWD
 # in the run folder that signoff gives, so that two runs never share one
 work=${SIGNOFF_DIR:-$root/build/flow}/work
 
+# 'flow/run.sh size' stops after the stock flow and prints the area and cells alone, for a build
+# that needs only the routed netlist
+mode=${1:-all}
+case $mode in all | size) ;; *) echo "usage: flow/run.sh [size]" >&2; exit 1 ;; esac
+
 fail() {
     echo "flow/run.sh: $*" >&2
     exit 1
@@ -42,6 +47,11 @@ fi
 results=$(flow_variable RESULTS_DIR)
 logs=$(flow_variable LOG_DIR)
 platform=$(flow_variable PLATFORM_DIR)
+
+if [ "$mode" = size ]; then
+    python3 "$root/flow/figures.py" --size-only --final "$logs/6_report.json" || fail "the size could not be read"
+    exit 0
+fi
 
 # KLayout DRC
 # Density rules are left out, because they are met at chip level once the whole die is filled.

@@ -82,4 +82,29 @@ refused metric_elsewhere final=$cases/flow_route_known.json
 refused unfinished_drc drc=$cases/flow_drc_unfinished.lyrdb
 refused drc_not_xml drc=$cases/flow_route_known.json
 
+# the size alone, as the build's run of the flow prints it
+size_only() {
+    python3 flow/figures.py --size-only "$@"
+}
+if output=$(size_only --final $cases/flow_final_known.json) && [ "$output" = "area_um2 = 7065.27
+cells = 173" ]; then
+    echo "ok   size_only"
+else
+    fail size_only "printed: ${output:-nothing}"
+fi
+for case in "text_area --final $cases/flow_final_text_area.json" "missing --final $cases/no_such_report.json" \
+    "with_timing --final $cases/flow_final_known.json --slow $cases/flow_timing_known.rpt"; do
+    name=size_only_${case%% *}
+    if output=$(size_only ${case#* } 2>&1); then
+        fail "$name" "exited 0 and printed: $output"
+    else
+        echo "ok   $name"
+    fi
+done
+if output=$(python3 flow/figures.py --final $cases/flow_final_known.json 2>&1); then
+    fail no_timing_reports "exited 0 and printed: $output"
+else
+    echo "ok   no_timing_reports"
+fi
+
 [ "$failed" -eq 0 ]
