@@ -143,17 +143,17 @@ Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hb
      - Bench
    * - readout_typical
      - 2 mV
-     - 0.95 mV
+     - 0.94 mV
      -
      - benches/readout.sp
    * - readout, every corner
      - 4 mV
-     - 1.42 mV (fast)
+     - 1.44 mV (fast)
      -
      - benches/readout.sp
    * - startup, every corner
      - 5 mV
-     - 1.43 mV (fast)
+     - 1.44 mV (fast)
      -
      - benches/startup.sp
    * - settling
@@ -203,12 +203,12 @@ Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hb
      - benches/local_loops.py
    * - offset_trimmed, 30 seeds at tt and slow
      - 1 mV
-     - 0.31 mV (tt)
+     - 0.30 mV (tt)
      -
      - benches/trim.sp
    * - trim_in_range, 30 seeds at tt and slow
      - 1 LSB
-     - 18 LSB (tt)
+     - 18 LSB (slow)
      -
      - benches/trim.sp
    * - offset_untrimmed (stretch), 30 seeds at tt and slow

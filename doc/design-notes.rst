@@ -235,3 +235,5 @@ One trim seed (tt, seed 8) ends one code higher, at 19 instead of 18, and its tr
 We also tried KLU on the settle and power decks, which use the sparse solver. The settle deck ran 9 % faster with the same figures, which is not worth a change. The power deck, whose logic run holds the flow's netlist on transistors, had not finished after 11 minutes at any corner with KLU, against about 5 minutes with the sparse solver, so we stopped it and both decks keep the sparse solver.
 
 The build ran the flow script whole for the power deck's netlist, with its KLayout DRC and its timing at both corners, which only the flow bench reads. `flow/run.sh size` now stops after the stock flow and prints the logic's area and cell count, and `make all` takes 78 s instead of 147 s. The netlist and its SPICE conversion are the same files to the byte.
+
+In the clean-clone CI run that followed, the benches took 152 CPU-minutes and the whole of .ci/run took 1598 s on 8 cores, against 2429 s before.

@@ -15,12 +15,12 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - A dark pixel after a full-scale one. Reset must return about 98 pC, so at 0.5 mA the refresh starts unsettled and the next pixel inherits the residue.
      - Breaks readout at slow
      - Class AB output for about 1 mA each way, refresh in one clock only (clock 5 since AS2).
-     - The settle deck prints the reset return time (187 ns at tt, 190 ns at slow, 198 ns at fast), which ends before the refresh starts 250 ns into reset. The readout deck reads a dark pixel after the full-scale one (0.49 mV at tt, 0.63 mV at slow, 0.26 mV at fast).
+     - The settle deck prints the reset return time (187 ns at tt, 190 ns at slow, 198 ns at fast), which ends before the refresh starts 250 ns into reset. The readout deck reads a dark pixel after the full-scale one (0.49 mV at tt, 0.62 mV at slow, 0.25 mV at fast).
    * - DR2
      - The refresh loads the driver gate near the loop's crossover and costs reset phase margin.
      - Breaks pm_reset
      - Refresh through 30 kOhm of rhigh, about 160 ns with the 5.4 pF shifters. Two refresh-only periods at power-up.
-     - pm_reset prints both cases and reports the worse (60.1 deg at slow, with the refresh off 0.7 to 0.9 deg below the refresh on). The startup deck starts from discharged nodes with a 1 us supply ramp (1.43 mV worst pixel, at fast).
+     - pm_reset prints both cases and reports the worse (60.1 deg at slow, with the refresh off 0.7 to 0.9 deg below the refresh on). The startup deck starts from discharged nodes with a 1 us supply ramp (1.44 mV worst pixel, at fast).
    * - DR3
      - Six MSB-first decisions truncate, leaving up to a whole step.
      - Breaks offset_trimmed
@@ -55,12 +55,12 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - At the bus edge the summing node dips to about -0.33 V and the off switches leak.
      - Risk to readout at fast
      - The bodies of S_rst and its dummy sit on sum in an isolated p-well, and S_trim is weak. S_trim's body moved to vss for AS1, and its gate now follows sum while it is off.
-     - benches/blocks/tgate_charge.sp gives 0.49 fC at fast (schematic) against the plan's 0.4 fC, nearly all of it S_rst's, so this is still open and listed, with three recorded attempts (doc/attempts/dr9_leakage.rst). The readout deck at fast reads 1.57 mV worst, within its 4 mV, and the model agrees with the transistors within 0.64 mV there (model bench).
+     - benches/blocks/tgate_charge.sp gives 0.49 fC at fast (schematic) against the plan's 0.4 fC, nearly all of it S_rst's, so this is still open and listed, with three recorded attempts (doc/attempts/dr9_leakage.rst). The readout deck at fast reads 1.44 mV worst, within its 4 mV, and the model agrees with the transistors within 0.65 mV there (model bench).
    * - DR10
      - Sixty trim runs and a fault on the trim row would push CI past 30 minutes.
      - Risk to CI time
      - The trim deck runs the 18 us power-up only, and no fault aims at the trim row.
-     - .ci/run prints its run time, each bench's and their sum. The clean-clone CI run of this revision took 2429 s on 8 cores, of which the 60 trim runs took 9776 s of run time, and the benches 236 CPU-minutes in all, over the aim of 30 minutes and the budget of 180 CPU-minutes, which signoff/pending lists.
+     - .ci/run prints its run time, each bench's and their sum. The whole-chip decks keep ngspice's default trtol beside the logic's XSPICE devices (design notes), which halved the trim deck's run time. The clean-clone CI run of this revision took 1598 s on 8 cores, of which the 60 trim runs took 5491 s of run time, and the benches 152 CPU-minutes in all, within the aim of 30 minutes and the budget of 180 CPU-minutes.
    * - R1
      - A PMOS signal device feeding a fixed fold sink subtracts, so the output mirror gets at most the sink current and the peak output current falls to about 128 uA.
      - Breaks reset return
@@ -150,7 +150,7 @@ After sign-off the whole buffer was read once more against the specification's v
      - Ideal bridges and sources drove the level shifters, and only sum, bus and out carried wire loads.
      - Optimistic figures on the schematic cells
      - A kit sg13g2_buf_1 drives every level shifter in every deck of the core, the logic's input cell loads cmp, an unknown logic output drives mid-rail, and every net between blocks and inside each undrawn cell carries an estimated load.
-     - Every whole-chip and core deck through spice/gribuf_core.spice and spice/gribuf.spice. In the sign-off run of this revision readout_typical reads 0.95 mV and settling 282 ns at fast, with the OTA extracted. The estimates and the floorplan sketch they come from are in the design notes.
+     - Every whole-chip and core deck through spice/gribuf_core.spice and spice/gribuf.spice. In the sign-off run of this revision readout_typical reads 0.94 mV and settling 282 ns at fast, with the OTA extracted. The estimates and the floorplan sketch they come from are in the design notes.
    * - SB5
      - The power deck left out the sequencer.
      - Power under-reported
