@@ -13,8 +13,8 @@
 .options klu
 
 * The logic's XSPICE devices make ngspice lower trtol from 7 to 1 for the whole circuit. We keep 7,
-* which runs these decks in a little over half the time points (design notes). Every deck that
-* includes this file gets the setting from this control block, which runs before its own.
+* which takes a quarter to nearly half of the time points off these decks (design notes). Every
+* deck that includes this file gets the setting from this control block, which runs before its own.
 .control
 set xtrtol=7
 .endc

@@ -33,18 +33,24 @@ holds() {
     echo "ok   $name"
 }
 
-# must exit with an error and a message, and print no figure
-refused() {
-    local name=$1 change=$2 output message
-    if output=$(figures $change 2> /dev/null); then
+# a command that must exit with an error and a message, and print no figure
+refused_by() {
+    local name=$1 output message
+    shift
+    if output=$("$@" 2> /dev/null); then
         fail "$name" "exited 0"
     elif [ -n "$output" ]; then
         fail "$name" "printed figures: $output"
-    elif message=$(figures $change 2>&1 > /dev/null); [ -z "$message" ]; then
+    elif message=$("$@" 2>&1 > /dev/null); [ -z "$message" ]; then
         fail "$name" "gave no message"
     else
         echo "ok   $name ($message)"
     fi
+}
+
+# the known reports with one replaced, refused
+refused() {
+    refused_by "$1" figures $2
 }
 
 # known reports, exactly
@@ -92,19 +98,9 @@ cells = 173" ]; then
 else
     fail size_only "printed: ${output:-nothing}"
 fi
-for case in "text_area --final $cases/flow_final_text_area.json" "missing --final $cases/no_such_report.json" \
-    "with_timing --final $cases/flow_final_known.json --slow $cases/flow_timing_known.rpt"; do
-    name=size_only_${case%% *}
-    if output=$(size_only ${case#* } 2>&1); then
-        fail "$name" "exited 0 and printed: $output"
-    else
-        echo "ok   $name"
-    fi
-done
-if output=$(python3 flow/figures.py --final $cases/flow_final_known.json 2>&1); then
-    fail no_timing_reports "exited 0 and printed: $output"
-else
-    echo "ok   no_timing_reports"
-fi
+refused_by size_only_text_area size_only --final $cases/flow_final_text_area.json
+refused_by size_only_missing size_only --final $cases/no_such_report.json
+refused_by size_only_with_timing size_only --final $cases/flow_final_known.json --slow $cases/flow_timing_known.rpt
+refused_by no_timing_reports python3 flow/figures.py --final $cases/flow_final_known.json
 
 [ "$failed" -eq 0 ]
