@@ -232,6 +232,8 @@ The benches took 236 CPU-minutes in the CI run before this change, against a bud
 
 One trim seed (tt, seed 8) ends one code higher, at 19 instead of 18, and its trimmed offset reads 0.145 mV instead of 0.308 mV. Its last decision was a near tie, with the output 0.24 mV from vref at the decision before and 0.82 mV after, which is under 25 uV at the input with the decision gain of about 35. Either code is a correct outcome of the search. The worst trimmed offset over the 60 seeds is 0.302 mV instead of 0.308 mV, and the least code margin stays 18.
 
+We also read the waveforms of one readout run at slow with the OTA extracted in both settings (a copy of benches/blocks/readout_wave.sp that saves out, sum, fn, fp, gn, gcn, gcp and S_rst's gate, run through `signoff sim` on benches/blocks_drawn.toml, outside CI). The two sets of curves lie on each other, including the folding nodes' cycles at each reset after a bright pixel. What differs is when the switch edges land. The logic's input bridge sees the sine clock only at the analog time points, so S_rst's gate switches 2.2 to 5.8 ns after its clock edge with trtol at 1 and 2.5 to 5.9 ns with 7, up to 1.6 ns apart in one edge. The curves after an edge move with it, which gives point differences of up to 0.65 V on fn during its cycles, but their shapes, levels and settled values do not change. Every measurement samples at least 5 ns before a clock edge, so no figure depends on that spread.
+
 We also tried KLU on the settle and power decks, which use the sparse solver. The settle deck ran 9 % faster with the same figures, which is not worth a change. The power deck, whose logic run holds the flow's netlist on transistors, had not finished after 11 minutes at any corner with KLU, against about 5 minutes with the sparse solver, so we stopped it and both decks keep the sparse solver.
 
 The build ran the flow script whole for the power deck's netlist, with its KLayout DRC and its timing at both corners, which only the flow bench reads. `flow/run.sh size` now stops after the stock flow and prints the logic's area and cell count, and `make all` takes 78 s instead of 147 s. The netlist and its SPICE conversion are the same files to the byte.
