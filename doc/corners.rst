@@ -58,47 +58,47 @@ Every figure below is from one `make crossings` of this revision, which runs eac
      - ss_passives_bcs
      - ff_passives_wcs
    * - pm_reset, deg (55 at least)
-     - 60.5 / 59.5
-     - 62.0 / 61.0
-     - 63.0 / 62.1
-     - 62.4 / 61.4
-     - 61.6 / 60.7
+     - 61.2 / 59.4
+     - 62.1 / 60.3
+     - 64.0 / 62.2
+     - 63.2 / 61.3
+     - 62.9 / 61.3
    * - pm_integrate, deg (55 at least)
-     - 82.2 / 81.7
-     - 82.2 / 81.7
-     - 81.8 / 81.4
-     - 82.2 / 81.7
-     - 81.6 / 81.2
+     - 82.5 / 81.6
+     - 82.3 / 81.3
+     - 82.4 / 81.5
+     - 82.6 / 81.7
+     - 82.4 / 81.5
    * - local loops, N cell, P cell, N fold, P fold, deg (45 at least)
-     - 76.7, 76.9, 64.9, 52.8 / 80.9, 79.9, 65.3, 54.7
-     - 60.5, 59.9, 65.2, 49.2 / 66.8, 64.8, 65.5, 53.1
-     - 62.1, 61.2, 63.4, 49.3 / 69.8, 66.8, 63.4, 53.4
-     - 63.3, 62.7, 63.7, 49.4 / 69.4, 67.1, 63.9, 53.3
-     - 76.5, 75.6, 63.8, 52.3 / 83.3, 81.0, 64.0, 53.9
+     - 76.0, 77.8, 60.9, 56.6 / 80.7, 81.6, 61.7, 55.1
+     - 60.0, 60.8, 62.7, 56.1 / 67.1, 66.9, 62.8, 55.8
+     - 61.5, 62.0, 60.5, 53.1 / 69.8, 69.0, 60.4, 52.7
+     - 62.7, 63.5, 60.8, 53.9 / 69.5, 69.1, 60.9, 53.5
+     - 75.9, 76.3, 60.0, 55.0 / 83.2, 83.4, 60.4, 53.4
    * - settle, settling time, ns (1500 at most)
-     - 314 / 307
-     - 302 / 295
-     - 240 / 235
-     - 276 / 271
-     - 250 / 244
+     - 327 / 311
+     - 312 / 296
+     - 253 / 236
+     - 287 / 269
+     - 266 / 252
    * - settle, reset return to 0.5 mV, ns (refresh at 250)
-     - 308 / 313
-     - 202 / 205
-     - 161 / 163
-     - 183 / 186
-     - 185 / 187
+     - 234 / 239
+     - 199 / 206
+     - 152 / 160
+     - 180 / 187
+     - 181 / 187
    * - settle, peak current up, mA (1 at least)
-     - 1.16 / 1.16
-     - 1.35 / 1.35
-     - 1.58 / 1.57
-     - 1.32 / 1.31
-     - 1.46 / 1.45
+     - 1.06 / 1.05
+     - 1.22 / 1.22
+     - 1.44 / 1.42
+     - 1.21 / 1.20
+     - 1.34 / 1.32
    * - settle, peak current down, mA (1 at least)
-     - 2.96 / 2.83
-     - 3.52 / 3.34
-     - 4.32 / 4.07
-     - 3.66 / 3.46
-     - 3.72 / 3.54
+     - 2.35 / 2.22
+     - 2.84 / 2.65
+     - 3.53 / 3.28
+     - 2.91 / 2.73
+     - 3.03 / 2.85
    * - tgate_charge, leakage at the bus-edge dip, fC
      - 0.06 / 0.06
      - 0.48 / 0.48
@@ -136,7 +136,7 @@ Every figure below is from one `make crossings` of this revision, which runs eac
      - 0.77, 0.26 / 0.77, 0.26
      - 0.58, 0.20 / 0.58, 0.20
 
-Every block works at every crossing and meets every row that its bench carries, with one exception to the plan's refresh rule. At slow_hot_low the reset return takes 308 ns on the schematic and 313 ns with the OTA extracted, after the refresh starts in clock 5, 250 ns into reset. Before the kit buffers and the wire loads of this revision it took 233 ns on the schematic. The output stage is to change for the stretch power, and that change must bring the return forward, so the item stays in signoff/pending (sb3_return_after_refresh). The readout row at that crossing was not run for this revision. The P fold's local loop reads 49.2 deg at fast_hot_low on the schematic, the least of any local loop, against its 45 deg row. The switches lose 0.48 fC at fast_hot_low during the bus-edge dip, against the plan's 0.4 fC, nearly all of it S_rst's, and that item stays in signoff/pending too.
+Every block works at every crossing and meets every row that its bench carries. The reset return ends before the refresh starts in clock 5, 250 ns into reset, at every crossing, the latest at slow_hot_low (234 ns on the schematic, 239 ns with the OTA extracted). Before the offset-sink output stage and the stronger vcpr reference it took 308 and 313 ns there (design notes, "Refresh reference too weak"). The least upward peak is also at slow_hot_low, 1.05 mA extracted against the 1 mA row, because the narrower PMOS output cascode limits it. The P fold's local loop reads 52.7 deg at fast_cold_high with the OTA extracted, the least of any local loop, against its 45 deg row. The switches lose 0.48 fC at fast_hot_low during the bus-edge dip, against the plan's 0.4 fC, nearly all of it S_rst's, and that item stays in signoff/pending (dr9_leakage).
 
 The whole buffer was also read at fast process, 3.0 V and 85 C, where the PMOS output device and its cascode share 0.5 V at full scale (`signoff sim signoff/gribuf.toml readout --corner fast --at vdd=3.0 --at temp=85`, schematic, before the local loops were compensated and before this revision). The full-scale pixel read 1.65 mV low, the dark pixels 0.43 mV high, within the 4 mV of the readout row.
 

@@ -239,3 +239,121 @@ We also tried KLU on the settle and power decks, which use the sparse solver. Th
 The build ran the flow script whole for the power deck's netlist, with its KLayout DRC and its timing at both corners, which only the flow bench reads. `flow/run.sh size` now stops after the stock flow and prints the logic's area and cell count, and `make all` takes 78 s instead of 147 s. The netlist and its SPICE conversion are the same files to the byte.
 
 In the clean-clone CI run that followed, the benches took 152 CPU-minutes and the whole of .ci/run took 1598 s on 8 cores, against 2429 s before.
+
+Output stage with a quiescent current of its own
+------------------------------------------------
+The power deck read 811 uW at tt against the stretch limit of 600 uW, and three attempts inside the old scheme are recorded in doc/attempts/power_stretch.rst. The output devices carried six times their fold sink's current, and each sink carried its signal device's 12.3 uA, the fold feed's 4.35 uA and the DAC's share (3.15 uA at code 32), so 19.8 uA became 119 uA in the output branch and 20 uA in the P mirror. Only the signal device's current sets the transconductance.
+
+We now take a fixed current off each folding node with an NMOS offset sink (MNOFF on fn, MPOFF on fp), eight units of 2/2 um mirrored from one diode unit (MOFFDIODE), which one vbp unit (MOFFREF) feeds with 1.5 uA. The offset sinks have a high output resistance, so every change of the signal current still flows into the fold sink, the output mirror's input, and on to the output device six times larger. The loop's transconductance is what it was, and so are the crossover and the reset return. The quiescent point moves: the fold sink keeps what is left after the offset sink, and since both currents are copies of the same vbp unit, the output's quiescent current follows the cells over corners. The operating point of the reset loop at tt (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Before (uA)
+     - Now (uA)
+   * - Into each folding node: signal device, feed, DAC share
+     - 19.8
+     - 19.8
+   * - Offset sink
+     - none
+     - 11.5
+   * - Fold sink and P mirror input
+     - 19.8
+     - 8.4
+   * - Output branch, 6 x the sink
+     - 119
+     - 49.7
+   * - Offset reference
+     - none
+     - 1.5
+
+The supply saves about 6 x 11.5 + 11.5 - 1.5 = 79 uA, or 261 uW at 3.3 V, so the hand estimate is 811 - 261 = 550 uW with the logic, before the bias change below.
+
+The fold sink runs at 8.4 uA instead of 19.8 uA, and in moderate inversion its transconductance falls by about half. The poles at gn and dp are that transconductance over the gate capacitance of the output device (and of the output cascode, through the shifter), so the gate capacitance had to fall too. The six mirror devices (MNSINK, MNOUT, MPSINK, MPMIRROR, MPODIODE, MPOUT) keep their W/L at L = 0.7 um instead of 1 um, which takes half off their gate area, and the output cascodes are narrower (MNOCAS 24 um instead of 72 um, MPOCAS 50 um instead of 120 um), since they carry 50 uA instead of 119 uA. Shorter mirrors raise the flicker noise that the fold sinks pass on six times, and a narrower MPOCAS lowers the upward peak. The steps, each on the schematic at the corner named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror L, MNOCAS, MPOCAS
+     - pm_reset (slow)
+     - noise (tt, 85 C)
+     - Upward peak (ss, 85 C, 3.0 V)
+   * - 1 um, 72 um, 120 um
+     - 53.9 deg
+     - 161.9 uV
+     -
+   * - 0.5 um, 72 um, 120 um
+     - 60.3 deg
+     - 166.4 uV
+     -
+   * - 0.75 um, 36 um, 60 um
+     - 60.5 deg
+     - 162.1 uV
+     - 1.10 mA
+   * - 0.7 um, 24 um, 40 um
+     - 62.0 deg
+     - 159.6 uV
+     - 0.98 mA
+   * - 0.7 um, 24 um, 50 um (kept)
+     - 62.3 deg
+     - 160.3 uV
+     - 1.07 mA
+
+The 0.75 um version lost 1.7 deg of reset margin to the drawn wiring (58.8 deg at slow, extracted), which is why we went on. The copy cascode MPMCAS, which also limits the upward peak (Design notes, "Reset margin for the drawn OTA"), is 48 um instead of 32 um.
+
+Headroom at 3.0 V: the offset sinks sit on the folding nodes, which the fold cascodes hold at 0.31 V at tt and 0.35 V at ss, 85 C and 3.0 V, against a saturation voltage of 0.18 and 0.21 V. The NMOS output cascode at the reset level (out at 0.5 V) has about 0.2 V across it, near its saturation voltage, as it had before. That is the bottom of the output range, which the model bench's chord gain and INL cover.
+
+Noise: the offset sinks add current noise on the folding nodes, but the fold sinks, which carried 19.8 uA and now 8.4 uA, add less, and the estimate falls from 163.1 to 160.3 uV at tt and 85 C on the schematic.
+
+While the output slews, the fold sink on the idle side now turns fully off. Before, it kept the feed and the DAC's share (about 7.5 uA), and now the offset sink takes more than that. On the step up gn falls to about 0.1 V, and on the reset return gp does, and the offset sink on that side drops into triode for a few tens of nanoseconds. The peaks are a little lower for it (at ss, 85 C and 3.0 V, 1.10 against 1.17 mA up and 2.66 against 2.95 mA down, from runs of the first offset-sink sizes and of the old sizes rebuilt beside them in the design review), and every row still holds.
+
+Refresh reference too weak
+--------------------------
+With the new stage the output at ss, 85 C and 3.0 V was within 0.5 mV some 235 ns into the reset, but the refresh then moved it by 0.6 mV, and the settle deck's last crossing of the band came at 314 ns. The refresh was not doing its job. Each time its switches close, the vcpr line, which only a 2.5 uA NMOS source pulls down against a PMOS replica, is pulled up by 44 to 48 mV, and vcnr by 6 mV, so a 50 ns refresh moved gcp by less than a millivolt while gcp sat 89 mV above the unloaded vcpr. Even the 4 us of continuous refresh at power-up left gcp tens of millivolts high, and each later refresh stepped gcp and, through the shifter, dp, which the loop then had to follow. The vcpr replica now runs at 5 uA (MPCASSINK, MPCASCAS, MPCASREP and MPCASTRI twice as wide, same length), which costs 2.5 uA. At ss, 85 C and 3.0 V the return then ends at 234 ns on the schematic and 239 ns with the OTA extracted, before the refresh starts. Four times the current gave the same return within 1 ns.
+
+With that, the plan's rule holds again: the output is back within 0.5 mV before the refresh starts, at every corner and crossing. The reset_return row now holds the settle deck's figure to 250 ns instead of printing it against the plan's 300 ns.
+
+The folding nodes still cycle while the output slews, as they did with the old stage: fn peaks at 1.1 to 1.2 V in the reset after the full-scale step and fp at 1.0 to 1.2 V, and gcn, which follows gn through its shifter, reaches 2.8 to 3.1 V. We read the settle deck's nodes at each crossing with the OTA extracted (a copy of benches/settle.sp that also saves fn, fp, gn, gcn, gcp and dp, run through `signoff sim` on benches/blocks_drawn.toml), 1 ns before the refresh starts against 340 ns into the reset, after the refresh:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Reset return
+     - gcn
+     - gcp
+     - gn
+     - dp
+   * - ss, 85 C, 3.0 V
+     - 239 ns
+     - -2.24 mV
+     - -1.74 mV
+     - -1.47 mV
+     - -3.27 mV
+   * - ff, 85 C, 3.0 V
+     - 206 ns
+     - -0.10 mV
+     - +0.75 mV
+     - +0.41 mV
+     - +0.22 mV
+   * - ff, 0 C, 3.6 V
+     - 160 ns
+     - -0.38 mV
+     - +0.41 mV
+     - +0.11 mV
+     - +0.02 mV
+   * - ss, 27 C, passives bcs
+     - 187 ns
+     - -0.32 mV
+     - +0.48 mV
+     - +0.16 mV
+     - +0.01 mV
+   * - ff, 27 C, passives wcs
+     - 187 ns
+     - -0.48 mV
+     - +0.72 mV
+     - +0.13 mV
+     - +0.01 mV
+
+At every crossing the output is back and the cascode gates are within a few millivolts of their refreshed level when the refresh starts. At ss, 85 C and 3.0 V the remaining 2 to 3 mV on the gates and on dp are the last of the return.

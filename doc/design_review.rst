@@ -144,8 +144,8 @@ After sign-off the whole buffer was read once more against the specification's v
    * - SB3
      - Reset after a full-scale pixel at ss, 85 C, 3.0 V with the OTA extracted: the output returns after the refresh starts at 250 ns.
      - Breaks the refresh rule at a crossing
-     - Open. The output stage that brings the stretch power in must also bring the return before the refresh.
-     - The settle deck at every crossing in both views, in the corners record: 313 ns at slow_hot_low with the OTA extracted, 308 ns on the schematic. Open, and listed in signoff/pending.
+     - The refresh's vcpr reference was too weak to hold its level while a refresh drew on it (OS1 below), so each refresh stepped the output. Its replica now runs at 5 uA.
+     - reset_return holds the settle deck's figure to 250 ns at every corner (187 ns at tt, 193 ns at slow, 198 ns at fast, extracted). The settle deck at every crossing with the OTA extracted reads 160 to 239 ns (239 ns at ss, 85 C, 3.0 V), in the design notes and the corners record.
    * - SB4
      - Ideal bridges and sources drove the level shifters, and only sum, bus and out carried wire loads.
      - Optimistic figures on the schematic cells
@@ -208,5 +208,31 @@ One readout deck at slow with the OTA extracted was read as waveforms after the 
    * - SB13
      - While the output slews, the folding node on the slewing side cycles between about 0.15 and 1.3 V in 10 to 17 ns cycles (fn at the reset after a full-scale pixel, fp at the full-scale bus edge), and the cascode gate on that side follows it through its shifter, gcn up to 2.4 V and gcp down to 0.63 V, returning in 100 to 150 ns. At ss, 85 C, 3.0 V the slew lasts past the start of the refresh (SB3).
      - No row fails; a large-signal behaviour that the local-loop margins do not show
-     - Open. The new output stage is shown on the same nodes in slew, with the cascode gates back at their refreshed level before the refresh starts, at every crossing.
-     - None yet; the design notes record the N fold's cycling in the settle deck at slow. Listed in signoff/pending.
+     - The offset-sink stage still cycles (fn and fp peak at 1.0 to 1.2 V, gcn reaches 2.8 to 3.1 V), but the output is back before the refresh at every crossing, and the cascode gates are then within 2.3 mV of their refreshed level.
+     - The settle deck's nodes read 1 ns before the refresh at each crossing with the OTA extracted (design notes, "Output stage with a quiescent current of its own").
+
+Review of the offset-sink output stage
+--------------------------------------
+
+The output stage was changed to meet the stretch power (design notes, "Output stage with a quiescent current of its own"). One reviewer who had no part in it was given the specification, that section of the design notes and the OTA's netlist at its first offset-sink sizes (mirror devices at L = 0.75 um), and worked cases on the schematic with the project's decks and decks of its own. It found two faults. The design notes at the time replaced the refresh rule by a rule on the cascode gates' deviation at the refresh start, and OS1 is why that rule was dropped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - OS1
+     - A charge of 2.16 uA for 50 ns into each cascode gate before the refresh after a full-scale pixel (ss, 85 C, 3.0 V) leaves both gates 17 mV off after the refresh, while the proposed gate rule reads 1.63 mV. One 50 ns refresh hardly moves a gate: each refresh pulls vcpr up by 44 to 48 mV, gcp sat 89 mV above the unloaded vcpr, and even the 4 us of continuous refresh at power-up left it 39 mV high.
+     - The rule that was to replace the refresh rule could not fail on the fault it guards
+     - The gate rule was dropped. The vcpr replica runs at 5 uA instead of 2.5 uA, so that the refresh holds its reference, and with that the output returns before the refresh at every crossing and the plan's refresh rule is kept.
+     - reset_return at 250 ns in signoff/gribuf.toml, and the settle deck at every crossing (SB3). The review's deck and runs were not kept.
+   * - OS2
+     - While slewing, the idle side's fold sink now turns fully off (gn to 0.10 V on the step up, gp to 0.08 V on the return), because its offset sink takes more than the feed and the DAC's share. The peaks at ss, 85 C, 3.0 V fall from 1.17 to 1.10 mA up and from 2.95 to 2.66 mA down against the old sizes.
+     - Low; every row holds
+     - Recorded in the design notes. The offset sink was not reduced, since the power row needs it.
+     - peak_current_up and peak_current_down at every corner, and the settle deck at the crossings (at least 1.05 mA up and 2.2 mA down, extracted).
+
+The reviewer also worked these cases without finding a fault: the fold sinks at DAC codes 0, 32 and 63 (8.15 to 8.65 uA at tt), 30 mismatch samples at tt (least fold sink current 6.29 uA, output quiescent current 42.9 to 62.0 uA, untrimmed offset inside the trim range), the offset sinks' headroom (fn 0.31 V against a saturation voltage of 0.18 V at tt, 0.35 V at ss, 85 C, 3.0 V), and pm_reset at slow and at ss, 85 C, 3.0 V on the schematic. Start-up of the new diode, the fold loops, pm_integrate and noise were not worked by the reviewer. They are held by the startup, local_loops, pm_integrate and noise benches of the sign-off run.

@@ -41,34 +41,40 @@ size MPTAILC   p     4  0.5   4   ;# third finger of the tail device
 size MPTAILD   p     4  0.5   4   ;# fourth finger of the tail device
 
 # N fold and NMOS output (left half)
-size MNSINK    n     8  1     4   ;# centre pair of the ratio array with MNOUT
-size MNOUT     n    48  1     4   ;# ratio array, its pairs on both sides of MNSINK
+size MNSINK    n   5.6  0.7   2.8   ;# centre pair of the ratio array with MNOUT
+size MNOUT     n  33.6  0.7   2.8   ;# ratio array, its pairs on both sides of MNSINK
 size MNCAS     n     6  1     6   ;# beside the ratio array, between the fn and gn risers
-size MNFEED    p     6  4     6   ;# beyond the ratio array, so its gn stubs miss the onc stubs
+size MNFEED    p     6  4     6   ;# over the offset sinks, whose stubs stay below gn
 size MNDETECT  n     2  1     2   ;# outer end of the fold row, gate on the fn track
 size MNBDIODE  p     2  1     2   ;# booster mirror input, one gate bar with MNBOOST
-size MNBOOST   p     4  1     4   ;# above MNDETECT, whose drain feeds its gate
-size MNOCAS    n    72  1    12   ;# above the ratio array, next to the centre for a short out
+size MNBOOST   p     4  1     4   ;# in the output well, its gate on bn from MNDETECT along c4
+size MNOCAS    n    24  1     4     ;# next to the centre for a short out
 size CNSHIFT   c    60 60    60   ;# level shifter, left of the refresh column, nothing under it
 size MNRFSH    n   0.3 0.45 0.3   ;# refresh switch, at gcn's plate edge in the refresh column
 size RNRFSH    r   0.5 10   0.5   ;# refresh resistor, in the refresh column
 
 # P fold, extra mirror and PMOS output (right half)
-size MPSINK    n     8  1     2   ;# ratio array with MPMIRROR, ABBA with 2 um fingers
-size MPMIRROR  n     8  1     2   ;# the B pairs of that array
+size MPSINK    n   5.6  0.7   1.4  ;# ratio array with MPMIRROR, ABBA with 1.4 um fingers
+size MPMIRROR  n   5.6  0.7   1.4  ;# the B pairs of that array
 size MPCAS     n     6  1     6   ;# beside the ratio array, between the fp and gp risers
 size MPFEED    p     6  4     6   ;# in the output well, beyond MPODIODE
 size MPDETECT  n     2  1     2   ;# outer end of the fold row, gate on the fp track
 size MPBDIODE  p     2  1     2   ;# booster mirror input, one gate bar with MPBOOST
 size MPBOOST   p     4  1     4   ;# outer end of the output well
-size MPMCAS    n    32  0.5   8   ;# next to the centre, under the PMOS output devices
-size MPODIODE  p    12  1    12   ;# next to MPOUT, one gate bar for dp
-size MPOUT     p    72  1    12   ;# between MPOCAS and its diode
-size MPOCAS    p   120  1    12   ;# next to the centre for a short out
+size MPMCAS    n    48  0.5   8   ;# beside MPOFF under MPOUT; six fingers keep r4 at 8 um
+size MPODIODE  p   8.4  0.7   8.4   ;# next to MPOUT, one gate bar for dp
+size MPOUT     p  50.4  0.7   8.4   ;# between MPOCAS and its diode
+size MPOCAS    p    50  1     5     ;# next to the centre for a short out
 size CPSHIFT   c    60 60    60   ;# level shifter, mirror image of CNSHIFT
 size MPRFSH    p   0.3 0.45 0.3   ;# refresh switch in its own small vdd well
 size RPRFSH    r   0.5 10   0.5   ;# refresh resistor, mirror image of RNRFSH
 size CPFOLD    c    10 10    10   ;# beyond the supply risers level with gp in c4, nothing under it
+
+# Fold offset sinks (centre of r4, reference in the N output well)
+size MOFFDIODE n     2  2     2   ;# on the centre line, its own diffusion between the sinks
+size MNOFF     n    16  2     2   ;# left of MOFFDIODE, a dummy finger at its outer end
+size MPOFF     n    16  2     2   ;# right of MOFFDIODE, mirror image of MNOFF
+size MOFFREF   p     2  4     2   ;# inner end of the N output well, gate linked to MNFEED's
 
 # Spacings (um)
 
@@ -169,11 +175,14 @@ proc mos {name x yg gate {fingers 0}} {
     generate $name sg13_hv_${type}mos $params $x $y
     dict set ::devices $name [dict create x $x y $y w $width l $l nf $fingers \
         p [expr {$l + 0.38}] sign $sign yg $yg]
-    # Short gates leave their metal2 pads under the minimum area, so they are lengthened away
-    # from the channel.
-    if {($l - 0.22) * 0.29 < 0.144} {
+    # Short gates leave their metal2 pads (0.29 um tall) under the minimum area, so they are
+    # lengthened away from the channel, only as far as the area needs: a longer pad comes within
+    # the metal2 space of the via2 pads on the nearest track of the channel below r4.
+    set padw [expr {$l - 0.22}]
+    if {$padw * 0.29 < 0.144} {
+        set reach [expr {ceil((0.144 / $padw - 0.145) / 0.01) * 0.01}]
         for {set k 0} {$k < $fingers} {incr k} {
-            vwire m2 [gatex $name $k] $yg [expr {$yg + $sign * 0.6}] [expr {$l - 0.22}]
+            vwire m2 [gatex $name $k] $yg [expr {$yg + $sign * $reach}] $padw
         }
     }
 }
@@ -229,7 +238,7 @@ proc channel {name ybottom slots} {
         if {$width eq ""} { set width 0.3 }
         set y [expr {$y + $width / 2.0}]
         foreach net $nets {
-            dict set ::tracks $name,$net [dict create y $y w $width xs {}]
+            dict set ::tracks $name,$net [dict create y $y w $width xs {} vias {}]
         }
         set y [expr {$y + $width / 2.0 + $::track_space}]
     }
@@ -249,11 +258,23 @@ proc reach {chan net x} {
     dict with ::tracks $chan,$net { lappend xs $x }
 }
 
-# metal2 stub from (x, y0) to the track of net, with a via2 on the track
+# Metal2 stub from (x, y0) to the track of net, with a via2 on the track. A stub from the other
+# side may land too close to that via2 for a second one, and then joins it on metal2 instead.
 proc stub {chan net x y0 {w 0.2}} {
     set y [track $chan $net]
     vwire m2 $x $y0 $y $w
-    via 2 $x $y
+    set vias [dict get $::tracks $chan,$net vias]
+    set near ""
+    foreach xv $vias {
+        if {abs($xv - $x) < 0.52} { set near $xv }
+    }
+    if {$near eq ""} {
+        via 2 $x $y
+        dict set ::tracks $chan,$net vias [lappend vias $x]
+    } else {
+        pad m2 $x $y 0.3
+        hwire m2 $y $near $x 0.3
+    }
     reach $chan $net $x
     lappend ::stubs [list $chan $net $x [expr {min($y0, $y)}] [expr {max($y0, $y)}] $w]
 }
@@ -620,33 +641,65 @@ set extent(p) [classab 1]
 
 # r4: fold sinks and their mirrors, gates down into c3, sources and drains up into c4
 set yg4 [expr {$c3top + 0.45}]
-set top4 [expr {$yg4 + [tallest {MNSINK MNCAS MNDETECT MPSINK MPCAS MPDETECT MPMCAS}] + 0.22}]
+set top4 [expr {$yg4 + [tallest {MNOFF MNSINK MNCAS MNDETECT MPSINK MPCAS MPDETECT MPMCAS}] + 0.22}]
 set tie4 [expr {$top4 + 0.5}]
 set c4 [expr {$tie4 + 0.6}]
 set c4top [channel c4 $c4 {
-    {vss 0.8} {{fn fp}} {mp} {{bn bp}} {{gn gp}} {dp} {{onc opc} 0.6} {out 1.0} {vdd 0.8}
+    {voff} {vss 0.8} {{fn fp}} {mp} {{bn bp}} {{gn gp}} {dp} {{onc opc} 0.6} {out 1.0} {vdd 0.8}
 }]
 
 # r5: output devices, feeds and boosters, gates up into c5
 set tie5 [expr {$c4top + 0.3}]
-set yg5 [expr {$tie5 + 0.3 + 0.6 + [tallest {MNOCAS MNFEED MPOCAS MPOUT MPODIODE MPFEED}] + 0.22}]
+set yg5 [expr {$tie5 + 0.3 + 0.6 + [tallest {MNOCAS MNFEED MOFFREF MPOCAS MPOUT MPODIODE MPFEED}] + 0.22}]
 set bottom5 [expr {$yg5 - [tallest {MNOCAS MPOCAS}] - 0.22}]
 set c5 [expr {$yg5 + 0.7}]
 set c5top [channel c5 $c5 {
     {vss 0.5} {vbp} {{gcn gcp}} {vdd 0.5}
 }]
 
+# r4 centre: MOFFDIODE on the centre line, MNOFF left and MPOFF right of it, with one metal1 bar
+# on all their gates. The sinks' drains rise straight to fn and fp in c4, and voff runs under the
+# vss track there, which keeps it off fn.
+
+proc offsets {} {
+    global gap yg4 tie4
+    mos MOFFDIODE 0 $yg4 down
+    sd MOFFDIODE -1 c4 {vss voff}
+    jumper MOFFDIODE 0 MOFFDIODE 0
+    set d [expr {[halfwidth MOFFDIODE] + $gap}]
+
+    foreach side {-1 1} name {MNOFF MPOFF} drain {fn fp} {
+        set n [expr {[fingers $name] + 1}]
+        set hw [planned $name $n]
+        mos $name [at $side $d $hw] $yg4 down $n
+        set nets {}
+        for {set i 0} {$i < $n} {incr i} { lappend nets [expr {$i % 2 ? $drain : "vss"}] }
+        sd $name $side c4 [lappend nets vss]
+        # the dummy finger's gate joins its outer contact only, away from the real gates
+        set end [inner $name $side $n]
+        set gate [inner $name $side [expr {$n - 1}] 1]
+        dummytie $name $end $end $gate $gate
+        set last($side) [inner $name $side [expr {$n - 2}] 1]
+        tiestub c4 vss [expr {[dev $name x] + $side * ([halfwidth $name] + $gap / 2.0)}] [expr {$tie4 + 0.15}]
+    }
+    gatelink MNOFF $last(-1) MPOFF $last(1)
+    set edge [expr {$d + 2 * $hw}]
+    tie p [expr {-$edge}] $tie4 $edge [expr {$tie4 + 0.3}]
+    return [expr {$edge + $gap}]
+}
+
+set foldstart [offsets]
+
 proc fold_n {} {
-    global centre gap yg4 yg5 tie4 tie5 bottom5
+    global centre gap yg4 yg5 tie4 tie5 bottom5 foldstart
     set side -1
 
     # r4: ratio array of sink and NMOS output, cascode, detector
     set members {MNSINK MNOUT}
     set hw [arrayhalf $members]
-    matched MNFOLD $side [at $side $centre $hw] $yg4 down $members \
+    matched MNFOLD $side [at $side $foldstart $hw] $yg4 down $members \
         {MNSINK fn MNOUT onc} {MNSINK gn MNOUT gn} vss c4 c3 0.3
-    set d [expr {$centre + 2 * $hw + $gap}]
-    set arrayend $d
+    set d [expr {$foldstart + 2 * $hw + $gap}]
     set ::riserx(gn) [expr {$d - $gap / 2.0}]
     riser gn [expr {$side * $::riserx(gn)}] c3 c4
     riser fn [expr {$side * ($::riserx(gn) + 1.0)}] c3 c4
@@ -658,7 +711,7 @@ proc fold_n {} {
         tiestub c4 vss [expr {[dev $name x] + $side * ([halfwidth $name] + $gap / 2.0)}] [expr {$tie4 + 0.15}]
     }
 
-    # r5: output cascode by the centre line, PMOS feed and booster beyond the ratio array
+    # r5: output cascode by the centre line, then offset reference, feed and booster in one well
     set d [next MNOCAS $side $centre $yg5 up [alternate MNOCAS onc out] gcn c4 c5 0.3]
     set x1 [expr {[dev MNOCAS x] - [halfwidth MNOCAS] - 0.9}]
     set x2 [expr {[dev MNOCAS x] + [halfwidth MNOCAS] + 0.6}]
@@ -667,29 +720,34 @@ proc fold_n {} {
         tiestub c5 vss [expr {$x + 0.15}] [expr {$yg5 - 0.45}]
     }
 
-    set d [expr {max($d, $arrayend - $gap + 1.5)}]
+    # the well starts a gap further out, clear of the tie beside MNOCAS
+    set d [expr {$d + $gap}]
     set start $d
+    # voff on the outer contact, which falls between two fn stubs of MNOFF below
+    set d [next MOFFREF $side $d $yg5 up {vdd voff} "" c4 c5]
     set d [next MNFEED $side $d $yg5 up {gn vdd} vbp c4 c5]
+    gatelink MOFFREF 0 MNFEED 0
     set d [next MNBOOST $side $d $yg5 up {gn vdd} "" c4 c5]
-    set d [next MNBDIODE $side $d $yg5 up {bn vdd} "" c4 c5]
+    # bn on the outer contact, where it falls between two onc stubs of the ratio array below
+    set d [next MNBDIODE $side $d $yg5 up {vdd bn} "" c4 c5]
     gatelink MNBOOST 0 MNBDIODE 0
-    jumper MNBDIODE 0 MNBDIODE [inner MNBDIODE $side 0]
+    jumper MNBDIODE 0 MNBDIODE [inner MNBDIODE $side 1]
     set r5end [expr {$d - $gap}]
     tie n [expr {$side * $start}] $tie5 [expr {$side * $r5end}] [expr {$tie5 + 0.3}]
     rect nwell [expr {$side * ($start - 0.7)}] [expr {$tie5 - 0.7}] \
         [expr {$side * ($r5end + 0.7)}] [expr {$yg5 + 0.4}]
-    foreach name {MNFEED MNBOOST} {
+    foreach name {MOFFREF MNFEED MNBOOST} {
         tiestub c4 vdd [expr {[dev $name x] + $side * ([halfwidth $name] + $gap / 2.0)}] [expr {$tie5 + 0.15}]
     }
     return [expr {max($r4end, $r5end)}]
 }
 
 proc fold_p {} {
-    global centre gap yg4 yg5 tie4 tie5
+    global centre gap yg4 yg5 tie4 tie5 foldstart
     set side 1
 
-    # r4: mirror cascode by the centre line, ratio array of sink and mirror, cascode, detector
-    set d [next MPMCAS $side $centre $yg4 down [alternate MPMCAS mp dp] vcn c4 c3]
+    # r4: mirror cascode beside the offset sinks, ratio array of sink and mirror, cascode, detector
+    set d [next MPMCAS $side $foldstart $yg4 down [alternate MPMCAS mp dp] vcn c4 c3]
     set members {MPSINK MPMIRROR}
     set hw [arrayhalf $members]
     matched MPFOLD $side [at $side $d $hw] $yg4 down $members \
@@ -992,7 +1050,7 @@ foreach {chan net} {c4 vdd c4 vss c2 inp c2 inn c4 out c2 vbp c3 vcn c3 fn c3 fp
     tracklabel $chan $net 1
 }
 foreach {chan net} {c1 x_n c1 w_n c1 v_n c1 s_n c1 x_p c1 w_p c1 v_p c1 s_p
-                    c4 gn c4 gp c5 gcn c5 gcp c4 dp c4 mp c4 onc c4 opc c4 bn c4 bp} {
+                    c4 gn c4 gp c5 gcn c5 gcp c4 dp c4 mp c4 onc c4 opc c4 bn c4 bp c4 voff} {
     tracklabel $chan $net
 }
 

@@ -136,25 +136,26 @@ C {lab_pin.sym} 1540 440 0 0 {name=l177 lab=vcnr}
 C {lab_pin.sym} 1580 470 0 1 {name=l178 lab=vss}
 C {lab_pin.sym} 1580 440 0 1 {name=l179 lab=vss}
 T {triode, puts the output device 0.3 V above ground} 1540 485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 440 0 0 {name=MPCASSINK l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 440 0 0 {name=MPCASSINK l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 410 0 1 {name=l180 lab=q1}
 C {lab_pin.sym} 1800 440 0 0 {name=l181 lab=vb0}
 C {lab_pin.sym} 1840 470 0 1 {name=l182 lab=vss}
 C {lab_pin.sym} 1840 440 0 1 {name=l183 lab=vss}
-T {2.5 uA} 1800 485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 440 0 0 {name=MPCASCAS l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {5 uA, so that vcpr holds while
+a refresh draws on it} 1800 485 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 440 0 0 {name=MPCASCAS l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2100 410 0 1 {name=l184 lab=vcpr}
 C {lab_pin.sym} 2060 440 0 0 {name=l185 lab=ibias}
 C {lab_pin.sym} 2100 470 0 1 {name=l186 lab=q1}
 C {lab_pin.sym} 2100 440 0 1 {name=l187 lab=vss}
 T {cascode} 2060 485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2340 440 0 0 {name=MPCASREP l=1.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2340 440 0 0 {name=MPCASREP l=1.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2360 470 0 1 {name=l188 lab=vcpr}
 C {lab_pin.sym} 2320 440 0 0 {name=l189 lab=vcpr}
 C {lab_pin.sym} 2360 410 0 1 {name=l190 lab=q2}
 C {lab_pin.sym} 2360 440 0 1 {name=l191 lab=vdd}
 T {replica of the output cascode} 2320 485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 440 0 0 {name=MPCASTRI l=4u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 440 0 0 {name=MPCASTRI l=4u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 470 0 1 {name=l192 lab=q2}
 C {lab_pin.sym} 2580 440 0 0 {name=l193 lab=vcpr}
 C {lab_pin.sym} 2620 410 0 1 {name=l194 lab=vdd}

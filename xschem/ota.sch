@@ -64,8 +64,8 @@ the cascode} 1525 136 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 260 0 0 {name=MPCAS l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {fold cascode at
 constant 4.5 uA} 1525 296 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 420 0 0 {name=MPSINK l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {fold sink, same as the N side} 1525 456 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 420 0 0 {name=MPSINK l=0.7u w=5.6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fold sink, as the N side} 1525 456 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 100 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 1480 260 0 0 {name=l10 lab=vcn}
 C {lab_pin.sym} 1520 260 0 1 {name=l11 lab=vss}
@@ -84,13 +84,13 @@ C {lab_pin.sym} 1900 420 0 0 {name=l15 lab=fp}
 C {sg13g2_pr/cap_cmim.sym} 1430 470 0 0 {name=CPFOLD model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 T {P fold loop below its fp pole,
 as gn's own load does for the N fold} 1415 380 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 100 0 0 {name=MPODIODE l=1u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 100 0 0 {name=MPODIODE l=0.7u w=8.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {PMOS output mirror
-input, short for a fast dp} 2225 136 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 260 0 0 {name=MPMCAS l=0.5u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+input, L as the sinks} 2225 136 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 260 0 0 {name=MPMCAS l=0.5u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {holds the copy at the sink's
-drain, wide for 1 mA up} 2225 296 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 420 0 0 {name=MPMIRROR l=1u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+drain, sets the peak up} 2225 296 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 420 0 0 {name=MPMIRROR l=0.7u w=5.6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {copies the sink
 current up} 2225 456 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2180 260 0 0 {name=l16 lab=vcn}
@@ -107,12 +107,11 @@ T {refresh switch} 2555 366 0 1 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2600 450 0 0 {name=RPRFSH w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {30 kOhm, 160 ns
 with the shifter} 2570 430 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 100 0 0 {name=MPOUT l=1u w=72u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {6x the diode: lower Gm,
-higher mirror pole} 2925 136 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 260 0 0 {name=MPOCAS l=1u w=120u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {output cascode, 1 mA at slow,
-gate load on the mirror pole} 2925 296 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 100 0 0 {name=MPOUT l=0.7u w=50.4u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {6x the diode, 49 uA quiescent} 2925 136 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 260 0 0 {name=MPOCAS l=1u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {output cascode, narrower at the lower
+current, wide enough for 1 mA up} 2925 296 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2560 330 0 0 {name=l21 lab=rfsh_b}
 C {lab_pin.sym} 2600 330 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 2600 480 0 0 {name=l23 lab=vcpr}
@@ -167,9 +166,9 @@ the cascode} 1525 896 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1020 0 0 {name=MNCAS l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {fold cascode at
 constant 4.5 uA} 1525 1056 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1180 0 0 {name=MNSINK l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {fold sink, output mirror
-input, short for a fast gn} 1525 1216 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1180 0 0 {name=MNSINK l=0.7u w=5.6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8 uA after the offset sink,
+L 0.7 for 1/f and the gn pole} 1525 1216 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 860 0 0 {name=l36 lab=vbp}
 C {lab_pin.sym} 1480 1020 0 0 {name=l37 lab=vcn}
 C {lab_pin.sym} 1520 1020 0 1 {name=l38 lab=vss}
@@ -194,12 +193,11 @@ T {refresh switch} 2555 986 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2600 1070 2 1 {name=CNSHIFT model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 T {level shifter, 5.4 pF,
 keeps the drain coupling small} 2690 1065 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1020 0 0 {name=MNOCAS l=1u w=72u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {output cascode, 1 mA at slow,
-gate load on the mirror pole} 2925 1056 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1180 0 0 {name=MNOUT l=1u w=48u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {6x the sink: lower Gm,
-higher mirror pole} 2925 1216 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1020 0 0 {name=MNOCAS l=1u w=24u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output cascode, a third of the
+width at the lower current, lighter gn} 2925 1056 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1180 0 0 {name=MNOUT l=0.7u w=33.6u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {6x the sink, 49 uA quiescent} 2925 1216 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2600 800 0 0 {name=l43 lab=vcnr}
 C {lab_pin.sym} 2560 950 0 0 {name=l44 lab=rfsh}
 C {lab_pin.sym} 2600 950 0 1 {name=l45 lab=vss}
@@ -449,3 +447,46 @@ N -400 0 -20 0 {lab=vdd}
 N -80 760 -20 760 {lab=vdd}
 N -400 1280 -20 1280 {lab=vss}
 N -80 520 -20 520 {lab=vss}
+T {Fold offset sinks} 1300 1370 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1480 0 0 {name=MOFFREF l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {one vbp unit, 1.5 uA} 1425 1516 0 0 0.2 0.2 {}
+N 1420 1450 1420 1420 {lab=vdd}
+N 1420 1420 1460 1420 {lab=vdd}
+C {lab_pin.sym} 1460 1420 0 1 {name=l301 lab=vdd}
+N 1420 1510 1420 1540 {lab=voff}
+C {lab_pin.sym} 1420 1540 1 0 {name=l302 lab=voff}
+N 1420 1480 1460 1480 {lab=vdd}
+C {lab_pin.sym} 1460 1480 0 1 {name=l303 lab=vdd}
+C {lab_pin.sym} 1380 1480 0 0 {name=l304 lab=vbp}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1660 0 0 {name=MOFFDIODE l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {one unit of the sinks} 1425 1696 0 0 0.2 0.2 {}
+N 1420 1630 1420 1600 {lab=voff}
+N 1420 1600 1460 1600 {lab=voff}
+C {lab_pin.sym} 1460 1600 0 1 {name=l305 lab=voff}
+N 1420 1690 1420 1720 {lab=vss}
+C {lab_pin.sym} 1420 1720 1 0 {name=l306 lab=vss}
+N 1420 1660 1460 1660 {lab=vss}
+C {lab_pin.sym} 1460 1660 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 1380 1660 0 0 {name=l308 lab=voff}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1750 1660 0 0 {name=MNOFF l=2u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {8 units: takes 12 uA of
+feed, DAC and signal current
+off the output mirror} 1775 1696 0 0 0.2 0.2 {}
+N 1770 1630 1770 1600 {lab=fn}
+N 1770 1600 1810 1600 {lab=fn}
+C {lab_pin.sym} 1810 1600 0 1 {name=l309 lab=fn}
+N 1770 1690 1770 1720 {lab=vss}
+C {lab_pin.sym} 1770 1720 1 0 {name=l310 lab=vss}
+N 1770 1660 1810 1660 {lab=vss}
+C {lab_pin.sym} 1810 1660 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 1730 1660 0 0 {name=l312 lab=voff}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2150 1660 0 0 {name=MPOFF l=2u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {the same on fp} 2175 1696 0 0 0.2 0.2 {}
+N 2170 1630 2170 1600 {lab=fp}
+N 2170 1600 2210 1600 {lab=fp}
+C {lab_pin.sym} 2210 1600 0 1 {name=l313 lab=fp}
+N 2170 1690 2170 1720 {lab=vss}
+C {lab_pin.sym} 2170 1720 1 0 {name=l314 lab=vss}
+N 2170 1660 2210 1660 {lab=vss}
+C {lab_pin.sym} 2210 1660 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 2130 1660 0 0 {name=l316 lab=voff}

@@ -163,3 +163,33 @@ Analysis
 --------
 
 The return current of the bus and summing-node capacitance has to flow from sum to out through S_rst, so while the well sits on sum, S_rst's drain junction at out is forward biased by that current times the switch's resistance. A larger switch only scales the bias down and costs leakage at the dip. Switching the well to the lower of sum and out with a cross-coupled pair cannot work here, because sum stands only a quarter of a volt above out, far inside the pair's dead zone, while the well must follow a 64 V/us edge. Holding the well on vss for the first four clocks of the reset removes the forward bias of the return at every corner and leaves the readout figures as they were. What is left is a sub-nanosecond bump of 17 to 39 mV at the control edges, while the well is tied to sum at zero bias. That bump carries no current worth naming, but a well that follows sum can only sit at zero bias, never below it, so an edge coupling of some millivolts will always show in a strict reading of the figure. Attempt 3 adds a sequencer output, a level shifter and two devices, and costs 0.13 fC at the dip on a row that is already open.
+
+Attempts with the offset-sink output stage
+------------------------------------------
+With the new output stage (Design notes, "Output stage with a quiescent current of its own") three more attempts were run. The figure is the largest of sum minus out in the reset after the full-scale step, read by a scratch copy of the settle deck at slow (the well sits on sum, so that is the forward bias of S_rst's n+ at out). Each ran through `signoff sim` on a scratch configuration under build/ with the project's schematics and the one change named. The OTA was at its final sizes without the drawn wiring, and the bias bank's vcpr reference at four times its former current, where the design keeps twice. The readout deck, whose figure is the same junction, reads 259 mV at slow and 293 mV at ss, 85 C and 3.0 V on the schematic with the first offset-sink sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Forward bias (slow)
+     - Reset return (slow)
+     - q_leak_fc (fast)
+   * - As built with the new stage
+     - 238.9 mV
+     - 188 ns
+     - 0.49 fC
+   * - 4: S_rst's NMOS twice as wide (4.8/0.8 um, dummy 2.56 um)
+     - 139.0 mV
+     - 144 ns
+     - 0.85 fC
+   * - 5: S_rst's NMOS four times as wide (9.6/0.8 um, dummy 5.12 um)
+     - 76.5 mV
+     - 135 ns
+     - 1.61 fC
+   * - 6: S_sel held open for the first 100 ns of the reset, driven by hand in the deck
+     - 415.9 mV
+     - 208 ns
+     - not run
+
+The bias falls with the switch's resistance, as the analysis above expects, and the return gets faster with it, but the leakage at the bus-edge dip grows in proportion (DR9, an open item already). Attempt 6 was to keep the bus capacitor off the summing node while the output slews, so that less charge flows through S_rst. It does, but when S_sel closes 100 ns into the reset the bus charge flows through S_rst instead, with the output already near vref, and the bias is larger. It would also need a sequencer change. None is kept, and the item stays pending at the design's figure.

@@ -229,3 +229,36 @@ Why the budget is hard to meet
 An off NMOS with its gate at vss conducts in subthreshold once its source falls below vss. At 85 C and fast process a 0.33 V dip is about three and a half decades of subthreshold current, and that current scales with the device's W/L, the same as its on conductance. S_trim's share can be removed without touching its conductance by holding its gate at sum when it is off (attempt 1), because S_trim is idle during readout and its gate may follow sum. S_rst cannot be treated the same way. Its gate falls on every pixel, and an inverter to sum would put that gate charge on the summing node after the dummy's cancellation, while the trim never sees S_rst's pedestal because S_trim resets sum after it. What is left is S_rst's NMOS at about 0.41 fC as built and some 0.10 fC from the junctions and the other switches. That is the whole budget before S_trim is counted. In this architecture, meeting 0.4 fC with attempt 1 takes S_rst at or above about 1.9 kOhm at slow (attempt 2). That leaves 14 ns between the reset return and the refresh, 2.3 deg less reset margin, and about 80 mV more forward bias on S_rst's drain junction in the well. A shallower or shorter dip would ease every term at once, but the dip is set by the bus edge and the loop, not by the switch cell. Attempt 1 alone is worth keeping on its own merits, since it takes S_trim's 0.8 fC off the summing node with no cost that any checked row can see.
 
 Attempt 1 is now part of the switch cell (xschem/tgate.sch). With it the tgate_charge deck reads 0.490 fC at fast and 0.483 fC at fast_hot_low (`signoff sim benches/blocks.toml tgate_charge --corner fast`, schematic switches), which is the item's best figure in the design.
+
+Attempts with the offset-sink output stage
+------------------------------------------
+The output stage changed (Design notes, "Output stage with a quiescent current of its own"), so the item was taken up again with three more attempts. Each ran through `signoff sim` on a scratch configuration under build/ whose cells are the project's netlists with the one change named. The OTA is its schematic at its first offset-sink sizes (mirror devices at L = 0.75 um), since the drawn OTA was still being redrawn, and the tgate_charge deck holds the switch cell alone, as before. The design as it stood read 0.490 fC at fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - q_leak_fc (fast)
+     - Other figures
+     - Kept
+   * - 4: S_rst's NMOS at 1.6/0.8 um, dummy 0.85 um (attempt 2 again)
+     - 0.390 fC
+     - pm_reset 58.2 deg at slow (60.5 deg before), return 319 ns at ss, 85 C, 3.0 V
+     - no
+   * - 5: S_rst's NMOS gate held at sum when off, as S_trim's (MRGP, MRGN)
+     - 0.019 fC
+     - q_rst_fc 25.95 fC at fast; readout at tt 7.43 mV, every pixel about 5.6 mV low
+     - no
+   * - 6: S_rst's NMOS as two 4.8/0.8 um devices in series, dummy 5.36 um
+     - 0.313 fC
+     - q_rst_fc -0.06 fC at fast, -0.44 fC at tt, -1.49 fC at slow; readout at tt 1.105 mV (dark pixels 1.08 and 1.10 mV high, against 0.60 and 0.63 mV)
+     - no
+
+Attempt 4 meets the budget, as it did before, but the weaker switch costs reset margin, which the new stage has little of. Attempt 5 confirms the reason given above: the gate-follow device discharges S_rst's gate onto the summing node at every reset. Attempt 6 is the stack effect. With both devices off at the dip, the node between them floats up and the lower device sees less gate drive. The stack has the resistance of the single device, so the reset loop keeps its margin (60.6 deg at slow) and its return. But the node between the devices holds charge when the switch opens, and that charge reaches the summing node during the pixel, so the dark pixels read half a millivolt higher at tt. The dummy that cancels the edge's charge at fast leaves -1.5 fC at slow. The item stays pending at 0.490 fC, the design's figure.
+
+::
+
+   signoff sim build/proto/v_dr9a.toml tgate_charge --corner fast --schematic -j 1
+   signoff sim build/proto/v_dr9a.toml pm_reset --corner slow --schematic -j 1
+   signoff sim build/proto/v_dr9b.toml readout --corner tt --schematic -j 1
+   signoff sim build/proto/v_dr9f.toml tgate_charge --corner slow --schematic -j 1

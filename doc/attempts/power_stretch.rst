@@ -1,9 +1,9 @@
 Attempts at power_stretch
 =========================
 
-power_stretch holds the quiescent power of the power deck, with the pixel clock running, to 600 uW at 3.3 V and the typical corner. It is the worst of trim codes 0, 32 and 63 and gates nothing, and the buffer reads 791 uW with the extracted OTA (788 uW on the schematic). The best figure is 583 uW, from attempt 2 with the OTA extracted, which was not kept because the reset return then ends after the refresh starts.
+power_stretch holds the quiescent power of the power deck, with the pixel clock running, to 600 uW at 3.3 V and the typical corner. It is the worst of trim codes 0, 32 and 63 and gates nothing. The row is now met: the output stage takes its quiescent current from the difference between the fold current and a fixed offset sink (Design notes, "Output stage with a quiescent current of its own"), and the power deck reads 567 uW at tt with the logic and the OTA extracted. The three attempts below were made inside the old scheme, where the power deck read 791 uW without the logic (811 uW with it), and none of them was kept.
 
-Attempt 2 met power_stretch on the schematic OTA and kept every row that was checked there. It was then drawn and rerun with the OTA extracted (section "Attempt 2 on the drawn OTA" below). There it reads 583 uW, but the output is still returning when the refresh starts in clock 5, at slow (reset_return 309 ns) and more so at the crossing of slow process, 85 C and 3.0 V (322 ns on the schematic). The refresh would then store a shifter level taken before the output has settled, so the attempt was not kept, and the item stays unmet at 791 uW (extracted OTA).
+Attempt 2 met power_stretch on the schematic OTA and kept every row that was checked there. It was then drawn and rerun with the OTA extracted (section "Attempt 2 on the drawn OTA" below). There it reads 583 uW, but the output is still returning when the refresh starts in clock 5, at slow (reset_return 309 ns) and more so at the crossing of slow process, 85 C and 3.0 V (322 ns on the schematic). The refresh would then store a shifter level taken before the output has settled, so the attempt was not kept.
 
 Where the power goes
 --------------------
@@ -271,3 +271,29 @@ Holding vcn brought the upward peak back to 1.22 mA. The reset return again reac
 Analysis
 --------
 About 58 % of the power is the output stage and its P mirror, and their current is six times the sink current, which the main loop's gm and the 1 mA peak rows depend on only in part. The feeds and the DAC's share are the cheap part of the sink current. The cell current is not, because the signal devices run in weak inversion and the reset loop's gm falls with it. Every attempt kept pm_reset, pm_integrate, the readout and the noise (about 166 uV, because the integrated noise of the loop hardly depends on its gm). What limits the cut is the reset return. The output must be back within 0.5 mV before the refresh starts in clock 5, 250 ns into reset, at every corner and crossing. The present design takes 233 ns at the worst crossing, and each of the three attempts, which take out between a quarter and a third of the cell current, pushes the return past the refresh. The refresh's own kick on the output also grows with the cut, from 0.33 mV to 0.55 mV. The item is therefore out of reach with this reset and refresh scheme. It would come within reach with a shorter return, for example from the output stage's peak current kept while its quiescent current falls, or with the refresh moved later, which the reset's seven clocks do not allow while S_rst must still close the loop over both refresh edges.
+
+
+The offset-sink output stage
+----------------------------
+The scheme itself changed after the analysis above. Offset sinks take 11.5 uA off each folding node, so that the fold sinks, the output mirror's inputs, carry 8.4 uA instead of 19.8 uA and the output branch 50 uA instead of 119 uA, with the transconductance unchanged. The design notes give the sizing steps, the mirror lengths and cascode widths that were tried, and the bias change that brings the return before the refresh. The attempts of that design, each on the schematic at the corner named, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - power (tt)
+     - Why not kept
+   * - 4: offset sinks, mirror devices at L = 1 um as before
+     - 554.7 uW
+     - pm_reset 53.9 deg at slow
+   * - 5: mirror devices at L = 0.5 um, W halved
+     - not run
+     - noise 166.4 uV at tt and 85 C, against 163.1 uV before
+   * - 6: mirror devices at L = 0.75 um, output cascodes at half width, MPMCAS 48 um
+     - 553.5 uW
+     - pm_reset 58.8 deg at slow with the OTA drawn and extracted
+   * - Kept: L = 0.7 um, MNOCAS 24 um, MPOCAS 50 um, vcpr reference at 5 uA
+     - 567.2 uW (extracted)
+     -
+
+The kept design with the OTA extracted (`signoff sim signoff/gribuf.toml BENCH --corner CORNER -j 1`) reads pm_reset 61.1 deg at slow, noise 160.8 uV, reset return 187 to 198 ns at the three corners and 239 ns at ss, 85 C and 3.0 V, and peaks of at least 1.05 mA up and 2.2 mA down.
