@@ -193,3 +193,25 @@ $(BUILD)/layout/ota.gds: layout/ota.tcl layout/rhigh_marks.py | kit
 # class AB stage over mismatch, outside CI: settle and power at 30 seeds at tt and slow
 mismatch: netlists rtl layout
 	signoff sim benches/mismatch.toml settle power --samples 30 -j $$(nproc) --out $(BUILD)/mismatch
+
+# Trimmed offset over temperature, outside CI: the power-up trim at 27 C, then the offset at the
+# code found at 0 and 85 C, over 30 seeds at tt with the drawn OTA, and each seed's drift
+DRIFT         := $(BUILD)/drift
+DRIFT_SAMPLES := 30
+DRIFT_JOBS    ?= $(shell nproc)
+.PHONY: trim-drift
+trim-drift: netlists rtl layout held-logic
+	signoff sim benches/drift.toml trim_drift --corner tt --samples $(DRIFT_SAMPLES) -j $(DRIFT_JOBS) --out $(DRIFT)
+	python3 benches/drift_table.py $(DRIFT) --samples $(DRIFT_SAMPLES)
+
+# The drift deck's runs after its search hold the logic at the code found, through one model for
+# each code, which this writes.
+HELD_LOGIC := $(BUILD)/benches/held_logic.inc
+.PHONY: held-logic
+all: held-logic
+held-logic: $(HELD_LOGIC)
+
+$(HELD_LOGIC): benches/held_logic.py
+	@mkdir -p $(@D)
+	python3 benches/held_logic.py > $@.tmp
+	mv $@.tmp $@

@@ -357,3 +357,13 @@ The folding nodes still cycle while the output slews, as they did with the old s
      - +0.01 mV
 
 At every crossing the output is back and the cascode gates are within a few millivolts of their refreshed level when the refresh starts. At ss, 85 C and 3.0 V the remaining 2 to 3 mV on the gates and on dp are the last of the return.
+
+Trim DAC step over temperature
+------------------------------
+The DAC's unit current was a fixed copy of the bench current, while the input pair's transconductance falls as the die warms, so the step grew from 406 to 491 uV between 0 and 85 C at tt and a seed trimmed far from mid-code drifted by up to 0.7 mV (30 seeds at tt, drawn OTA of the old output stage). The input pair runs at 12 uA in moderate inversion, and its transconductance relative to 27 C is 1.070 at 0 C and 0.871 at 85 C, about -2300 ppm/K.
+
+The DAC's reference now comes from a mirror with rhigh (0.5/49 um) in its input's source and rppd (five legs of 0.5/114 um) in its output's source, fed by one vbp unit. With enough degeneration a mirror copies the ratio of its source resistors, and rhigh over rppd goes 1.068 at 0 C and 0.864 at 85 C. The devices are wide enough to run near weak inversion, so that gm R is about 5 and the copy follows some 84 % of the ratio's change: +5.7 % at 0 C and -11.4 % at 85 C by hand, +6.0 % and -11.6 % simulated (855, 806 and 713 nA). The step at tt is then 428, 432 and 439 uV at 0, 27 and 85 C, and the DAC's current at 27 C is what it was. The reference costs one more vbp unit, about 1.8 uA.
+
+The resistors' own process spread now enters the step: 490 uV at slow and 367 uV at fast (27 C), against 438 and 425 uV before. The trim rows are held at tt and slow, where the range grows. At fast and 85 C the range is about +-12 mV (signoff/pending, sb12_trim_range).
+
+The drift deck (benches/trim_drift.sp) runs the search at 27 C with the logic. Icarus cannot start again within one ngspice run, so the deck then holds the code lines at the code found through a model picked by a parameter (benches/held_logic.py writes one for each code), and reads the offset in one operating point each at 27, 0 and 85 C, with the core in reset and the refresh on. Only that model line changes between the runs, so every instance and its mismatch draw stay the same. The operating points read 0.06 to 0.11 mV above the search's own transient, the same in every seed, which the refresh held on accounts for, and without mismatch the drift from operating points and from transients agrees within 0.03 mV.

@@ -4,6 +4,9 @@
 cwvb0 vb0 vss 10f
 cwn1 n1 vss 2f
 cwn3 n3 vss 2f
+cwgdac gdac vss 2f
+cwrh rh vss 1f
+cwrp rp vss 1f
 cwc1 c1 vss 1f
 cwr1 r1 vss 1f
 cwq1 q1 vss 1f

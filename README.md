@@ -76,7 +76,7 @@ make test                                                          # the project
 
 The first builds the leaf netlists from the schematics, the OTA's layout, the logic for d_cosim and, through one run of the stock flow without its DRC and timing (about 1.3 minutes on one thread), the logic on the kit's standard cells for the power deck, then reads a full-scale, a dark and a half-scale pixel after the power-up trim and prints each pixel's error. The second runs the tests of the project's own measurements (the decks' measurement control files, loop probe, local loops, couplings, the model bench, the flow's reports, the conversion of the flow's netlist to SPICE, the logic bench's script and the run-time report of CI), the check of the decks' pixel timing against the logic and its clock constraint, the logic bench and reset test, and the checks of bad input, and ends with a line `tests: N passed, M failed`.
 
-Block decks (benches/blocks/) run by hand through benches/blocks.toml, which has the specification's corners and the crossings of its ranges, as in `signoff sim benches/blocks.toml tgate_charge --corner slow` or `make block DECK=benches/blocks/tgate_charge.sp CORNER=slow`. `make crossings` runs the block and loop decks once at each crossing corner, with every block on its schematic and again with the OTA drawn and extracted (benches/blocks_drawn.toml), keeps every log under build/crossings and writes the corners record's table from them. `make model-defaults` fits the model at tt and writes its defaults (model/gribuf_model_defaults.svh), which the logic bench runs on. `make mismatch` runs the settle and power decks over 30 seeds at tt and slow with the drawn OTA. `make linearity` fits the model at the three corners and reads it over 201 levels into doc/linearity.rst, and `make plots` draws the datasheet's curves from simulations at tt (it needs matplotlib and ImageMagick's magick).
+Block decks (benches/blocks/) run by hand through benches/blocks.toml, which has the specification's corners and the crossings of its ranges, as in `signoff sim benches/blocks.toml tgate_charge --corner slow` or `make block DECK=benches/blocks/tgate_charge.sp CORNER=slow`. `make crossings` runs the block and loop decks once at each crossing corner, with every block on its schematic and again with the OTA drawn and extracted (benches/blocks_drawn.toml), keeps every log under build/crossings and writes the corners record's table from them. `make model-defaults` fits the model at tt and writes its defaults (model/gribuf_model_defaults.svh), which the logic bench runs on. `make mismatch` runs the settle and power decks over 30 seeds at tt and slow with the drawn OTA. `make trim-drift` trims at 27 C over 30 seeds at tt with the drawn OTA, reads each seed's offset at its code at 0 and 85 C, and prints the drift table. `make linearity` fits the model at the three corners and reads it over 201 levels into doc/linearity.rst, and `make plots` draws the datasheet's curves from simulations at tt (it needs matplotlib and ImageMagick's magick).
 
 The project needs `signoff`, the sign-off command of this machine. `signoff run signoff/gribuf.toml` runs every bench at the typical, slow and fast corners and over the mismatch samples, holds each figure to the specification and checks that each planted fault is caught. Only a last line of SIGNOFF PASS is signed off. signoff/ota.toml signs off the drawn OTA alone (DRC, LVS, extraction and its loop at unity feedback). Both end with SIGNOFF PASS in the CI run. signoff/pending lists every item that is not met, with its reason. CI (`.ci/run`) builds everything, runs `make test`, runs signoff on each configuration in signoff/, prints the run time of each bench from its run folders, and prints signoff/pending.
 
