@@ -3,8 +3,10 @@
 * and drives the pixel capacitor's far plate on node pix.
 
 * Supplies and bias current. The dc value serves .op, .ac and .noise, and a transient with uic
-* starts from discharged nodes and ramps.
-vvdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* starts from discharged nodes and ramps. vdd's ramp is the same line drawn through four points,
+* because each is a breakpoint that restarts the time step. With one segment, one trim seed at tt
+* stopped 39 ns into the ramp with a time step too small in the summing node's well diode.
+vvdd vdd 0 dc {vdd} pwl(0 0 {ramp/4} {vdd/4} {ramp/2} {vdd/2} {3*ramp/4} {3*vdd/4} {ramp} {vdd})
 vvddd vddd 0 dc {vddd} pwl(0 0 {ramp} {vddd})
 ibias vdd ibias 10u
 
