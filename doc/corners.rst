@@ -143,7 +143,7 @@ The whole buffer was also read at fast process, 3.0 V and 85 C, where the PMOS o
 Class AB stage over mismatch
 ----------------------------
 
-The original buffer lost output current in some units to mismatch, so we ran (on the revision before the kit buffers and wire loads, not rerun since) the settle and power decks over the same 30 fixed seeds at tt and at slow, with the drawn OTA extracted (`make mismatch`, which is `signoff sim benches/mismatch.toml settle power --samples 30`). Its rows hold every seed to the peak current rows (1 mA each way), to a reset return before the refresh starts 250 ns into reset, and to the power row (1000 uW).
+The original buffer lost output current in some units to mismatch, so we ran the settle and power decks over the same 30 fixed seeds at tt and at slow, with the drawn OTA extracted (`make mismatch`, which is `signoff sim benches/mismatch.toml settle power --samples 30`). Its rows hold every seed to the peak current rows (1 mA each way), to a reset return before the refresh starts 250 ns into reset, and to the power row (1000 uW). The run was made on the offset-sink output stage just before the fixture's supply ramp was drawn through four points (next section), which only moves the solver's time points in the ramp.
 
 .. list-table::
    :header-rows: 1
@@ -152,19 +152,218 @@ The original buffer lost output current in some units to mismatch, so we ran (on
      - tt, least to greatest (sigma)
      - slow, least to greatest (sigma)
    * - peak current up, mA
-     - 1.34 to 1.42 (0.018)
-     - 1.24 to 1.31 (0.018)
+     - 1.225 to 1.289 (0.016)
+     - 1.124 to 1.185 (0.016)
    * - peak current down, mA
-     - 3.48 to 3.58 (0.027)
-     - 3.29 to 3.38 (0.024)
+     - 2.74 to 2.84 (0.023)
+     - 2.56 to 2.65 (0.021)
    * - reset return to 0.5 mV, ns
-     - 184 to 192 (2.0)
-     - 187 to 195 (2.1)
+     - 181 to 193 (2.7)
+     - 188 to 197 (2.2)
    * - settling to 0.05%, ns
-     - 247 to 268 (4.9)
-     - 245 to 264 (4.7)
+     - 241 to 278 (6.8)
+     - 237 to 275 (6.8)
    * - power, worst of codes 0, 32 and 63, uW
-     - 770 to 837 (15.4)
-     - 697 to 759 (14.3)
+     - 542 to 589 (12.8), 29 seeds
+     - 508 to 553 (12.1)
 
-Every seed meets every row. The peak currents move by under 3% from seed to seed, because each output device is driven by its fold sink as a mirror input and no fixed current stands between them. The power moves more, by up to 46 uW above the nominal 791 uW at tt (seed 28), because the output branch carries six times any mismatch of the fold currents. At the first attempt one power seed at tt stopped in the supply ramp with a timestep too small, which the design notes record with its fix.
+Every seed that ran meets every row. The peak currents move by under 3% from seed to seed. The power moves by up to 22 uW above the nominal 567 uW at tt (seed 13), so every seed also meets the stretch limit of 600 uW, which this record does not hold. The offset sinks and the fold currents are copies of the same vbp unit, and the output branch carries six times their difference, so the quiescent power spreads about as it did before (sigma 12.8 against 15.4 uW).
+
+One of the 60 power runs failed: at tt, seed 19, the logic's run stopped 225 ns in with a time step too small at a node of the sequencer's standard cells (xlogic.period_next_1), so power_spread reads "not measured" for that seed and `make mismatch` ends with an error. It is the solver trouble with clocked standard cells that the design notes describe for the power deck, met at one seed's draw. The power row in CI runs the nominal sample, which is not affected, and the seed is not mended here.
+
+Trimmed offset over temperature
+-------------------------------
+
+`make trim-drift` runs benches/trim_drift.sp over 30 seeds at tt with the drawn OTA: the power-up search at 27 C with the logic, then the offset at the code found, in operating points at 27, 0 and 85 C. On the offset-sink stage with the temperature-tracking DAC reference, 29 seeds ran and their worst drift is 0.229 mV (seed 13), with a mean of 0.094 mV and a sigma of 0.066 mV, against the aim of 1 mV. Seed 20 stopped 39 ns into the supply ramp with a time step too small in the summing node's well diode. The trim deck stopped at the same seed, which is why the fixture's vdd ramp is now drawn through four points. The drift run was not repeated after that change. Most of what is left is a shift of about +0.1 mV from 27 to 85 C that every seed shares, the OTA's own systematic offset moving with temperature, which no DAC coefficient removes.
+
+Before the DAC change the same deck read a worst drift of 0.688 mV over CI's 30 seeds at tt (old output stage, drawn OTA), and 0.696 mV on the dice of the new reference with the old one put back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Code
+     - Offset at 27 C, mV
+     - at 0 C, mV
+     - at 85 C, mV
+     - Drift, mV
+   * - 1
+     - 34
+     - +0.142
+     - +0.124
+     - +0.183
+     - 0.041
+   * - 2
+     - 28
+     - +0.018
+     - +0.009
+     - +0.077
+     - 0.060
+   * - 3
+     - 31
+     - +0.263
+     - +0.254
+     - +0.301
+     - 0.037
+   * - 4
+     - 33
+     - -0.004
+     - -0.067
+     - +0.154
+     - 0.158
+   * - 5
+     - 29
+     - -0.061
+     - -0.086
+     - +0.031
+     - 0.092
+   * - 6
+     - 28
+     - -0.087
+     - -0.163
+     - +0.096
+     - 0.183
+   * - 7
+     - 21
+     - +0.198
+     - +0.218
+     - +0.227
+     - 0.029
+   * - 8
+     - 30
+     - -0.043
+     - -0.096
+     - +0.088
+     - 0.132
+   * - 9
+     - 25
+     - -0.122
+     - -0.112
+     - -0.087
+     - 0.035
+   * - 10
+     - 29
+     - -0.027
+     - -0.041
+     - +0.036
+     - 0.063
+   * - 11
+     - 31
+     - -0.012
+     - -0.083
+     - +0.141
+     - 0.153
+   * - 12
+     - 29
+     - -0.180
+     - -0.158
+     - -0.188
+     - 0.022
+   * - 13
+     - 33
+     - -0.142
+     - -0.248
+     - +0.086
+     - 0.229
+   * - 14
+     - 28
+     - -0.056
+     - -0.082
+     - +0.033
+     - 0.090
+   * - 15
+     - 34
+     - -0.110
+     - -0.225
+     - +0.111
+     - 0.221
+   * - 16
+     - 28
+     - -0.051
+     - -0.055
+     - -0.001
+     - 0.050
+   * - 17
+     - 41
+     - +0.033
+     - -0.042
+     - +0.216
+     - 0.184
+   * - 18
+     - 30
+     - +0.042
+     - +0.099
+     - +0.003
+     - 0.057
+   * - 19
+     - 28
+     - +0.086
+     - +0.101
+     - +0.124
+     - 0.038
+   * - 20
+     - stopped
+     -
+     -
+     -
+     -
+   * - 21
+     - 34
+     - +0.184
+     - +0.091
+     - +0.379
+     - 0.195
+   * - 22
+     - 34
+     - +0.154
+     - +0.103
+     - +0.279
+     - 0.125
+   * - 23
+     - 32
+     - +0.052
+     - +0.071
+     - +0.055
+     - 0.019
+   * - 24
+     - 33
+     - +0.008
+     - +0.020
+     - +0.060
+     - 0.051
+   * - 25
+     - 32
+     - +0.105
+     - +0.150
+     - +0.058
+     - 0.047
+   * - 26
+     - 37
+     - -0.113
+     - -0.197
+     - +0.080
+     - 0.193
+   * - 27
+     - 25
+     - +0.053
+     - +0.071
+     - +0.073
+     - 0.020
+   * - 28
+     - 26
+     - -0.236
+     - -0.230
+     - -0.192
+     - 0.043
+   * - 29
+     - 25
+     - -0.286
+     - -0.230
+     - -0.346
+     - 0.059
+   * - 30
+     - 35
+     - +0.115
+     - +0.088
+     - +0.203
+     - 0.088

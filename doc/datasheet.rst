@@ -21,7 +21,7 @@ Block diagram
                                            strongarm <-------+
       clk, rst_n --> gribuf_ctrl (sequencer, trim search) --> lsup --> switch, DAC, comparator
 
-The OTA is a folded cascode with a class AB push-pull output. Its input stage is two PMOS class AB cells after Callewaert and Sansen, each of which holds one input device at its bias current with a local loop and folds the other device's current into a mirror. The P cell drives the PMOS output device and the N cell, with its inputs swapped, drives the NMOS output device through one more mirror. The output devices are six times their cell mirrors and cascoded. Each output cascode gate rides on a 5.4 pF level shifter from its driver gate, which is refreshed to the bias bank's cascode reference through 30 kOhm once every pixel. The 47 pF load compensates the loop.
+The OTA is a folded cascode with a class AB push-pull output. Its input stage is two PMOS class AB cells after Callewaert and Sansen, each of which holds one input device at its bias current with a local loop and folds the other device's current into a mirror. The P cell drives the PMOS output device and the N cell, with its inputs swapped, drives the NMOS output device through one more mirror. The output devices are six times their cell mirrors and cascoded. An offset sink on each folding node takes a fixed 11.5 uA, so that the mirrors carry only the rest of the fold current and the output branch idles at 50 uA, while every change of the signal current still reaches the output six times larger. Each output cascode gate rides on a 5.4 pF level shifter from its driver gate, which is refreshed to the bias bank's cascode reference through 30 kOhm once every pixel. The 47 pF load compensates the loop.
 
 .. image:: plots/ota_schematic.png
 
@@ -143,77 +143,77 @@ Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hb
      - Bench
    * - readout_typical
      - 2 mV
-     - 0.94 mV
+     - 0.63 mV
      -
      - benches/readout.sp
    * - readout, every corner
      - 4 mV
-     - 1.44 mV (fast)
+     - 0.68 mV (slow)
      -
      - benches/readout.sp
    * - startup, every corner
      - 5 mV
-     - 1.44 mV (fast)
+     - 0.67 mV (slow)
      -
      - benches/startup.sp
    * - settling
      - 1500 ns
-     - 282 ns (fast)
-     - 365 ns (fast)
+     - 283 ns (fast)
+     - 363 ns (fast)
      - benches/settle.sp
    * - settling_stretch
      - 1000 ns
-     - 282 ns (fast)
-     - 365 ns (fast)
+     - 283 ns (fast)
+     - 363 ns (fast)
      - benches/settle.sp
-   * - reset_return (plan budget, stretch)
-     - 300 ns
+   * - reset_return (project row), before the refresh
+     - 250 ns
      - 198 ns (fast)
      -
      - benches/settle.sp
    * - peak_current_up (project row)
      - 1 mA
-     - 1.28 mA (slow)
+     - 1.16 mA (slow)
      -
      - benches/settle.sp
    * - peak_current_down (project row)
      - 1 mA
-     - 3.30 mA (slow)
+     - 2.60 mA (slow)
      -
      - benches/settle.sp
    * - pm_reset, refresh on and off
      - 55 deg
-     - 60.1 deg (slow)
+     - 61.1 deg (slow)
      -
      - benches/pm_reset.sp
    * - pm_integrate
      - 55 deg
-     - 81.4 deg (tt)
+     - 81.2 deg (fast)
      -
      - benches/pm_integrate.sp
    * - ota_pm_unity, OTA alone (signoff/ota.toml)
      - 55 deg
-     - 64.7 deg (slow)
+     - 63.1 deg (slow)
      -
      - benches/ota_loop.sp
    * - pm_ncell, pm_pcell, pm_nfold, pm_pfold (project rows)
      - 45 deg
-     - 66.8, 64.6, 63.1, 53.0 deg
+     - 67.0, 66.7, 59.1, 51.8 deg
      -
      - benches/local_loops.py
    * - offset_trimmed, 30 seeds at tt and slow
      - 1 mV
-     - 0.30 mV (tt)
+     - 0.39 mV (slow)
      -
      - benches/trim.sp
    * - trim_in_range, 30 seeds at tt and slow
      - 1 LSB
-     - 18 LSB (slow)
+     - 21 LSB (tt)
      -
      - benches/trim.sp
    * - offset_untrimmed (stretch), 30 seeds at tt and slow
      - 20 mV
-     - 5.97 mV (tt)
+     - 5.22 mV (slow)
      -
      - benches/trim.sp
    * - comparator_offset (project row), 30 seeds at tt and slow
@@ -233,28 +233,28 @@ Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hb
      - benches/ota_coupling.py
    * - noise, tt at 85 C (estimate)
      - 200 uV
-     - 163 uV
+     - 161 uV
      -
      - benches/noise.sp
    * - power, codes 0, 32 and 63, logic included
      - 1000 uW
-     - 811 uW
+     - 567 uW
      -
      - benches/power.sp
    * - power_stretch
      - 600 uW
-     - 811 uW (not met)
+     - 567 uW
      -
      - benches/power.sp
    * - inl, over 21 levels
      - 0.05 %
      -
-     - 0.034 % (fast)
+     - 0.024 % (fast)
      - benches/model.py
    * - model_agreement, four pixels
      - 2 mV
      -
-     - 0.65 mV (fast)
+     - 0.62 mV (fast)
      - benches/model.py
 
 .. list-table::
@@ -285,14 +285,52 @@ Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hb
      - 9.79 ns, 0.13 ns
      - flow/run.sh
 
-Over 201 levels the model's INL is 0.015 % at tt, 0.011 % at slow and 0.033 % at fast (`make linearity` on the revision before the kit buffers and wire loads, linearity record). The model's settling time is that of its single-pole loop with the measured slew rates, so it reads about a quarter slower than the transistors. All four planted faults (a quarter half-step in the DAC, a low NMOS cascode reference in the bias bank that fails inl, a missing riser in the OTA's layout and the half step left off in the search) were caught in the CI run. The power figure is the core's worst code (792 uW at code 63 at tt) and the logic's 19.9 uW on transistors. The model bench also fits the trim DAC's step (0.413, 0.432 and 0.485 mV a code at slow, tt and fast, which is a range of about +-13 to +-15 mV), the decision gain at the last trim step (32.2, 34.7 and 33.9) and the comparator's offset without mismatch (0.14, 0.21 and 0.29 mV).
+Over 201 levels the model's INL is 0.015 % at tt, 0.011 % at slow and 0.033 % at fast (`make linearity` on the revision before the kit buffers and wire loads, linearity record). The model's settling time is that of its single-pole loop with the measured slew rates, so it reads about a quarter slower than the transistors. All four planted faults (a quarter half-step in the DAC, a low NMOS cascode reference in the bias bank that fails inl, a missing riser in the OTA's layout and the half step left off in the search) were caught in the CI run. The power figure is the core's worst code (547 uW at code 63 at tt) and the logic's 19.8 uW on transistors. The model bench also fits the trim DAC's step (0.487, 0.433 and 0.378 mV a code at slow, tt and fast, which is a range of about +-15.6, +-13.8 and +-12.1 mV), the decision gain at the last trim step (31.8, 34.6 and 34.1) and the comparator's offset without mismatch (0.14, 0.21 and 0.29 mV). The DAC's step follows the input pair over temperature (0.428, 0.432 and 0.439 mV a code at tt and 0, 27 and 85 C), and a seed trimmed at 27 C moves by 0.23 mV at most between 0 and 85 C (make trim-drift, 29 of 30 seeds at tt, corners record).
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. It adds the integrating .noise, the OTA noise frozen at reset and the reset kT/C in quadrature. The corner crossings and the spread of the class AB stage over mismatch are recorded in the corners record (doc/corners.rst), and the model's INL over 201 levels at each corner in the linearity record (doc/linearity.rst).
+
+Power
+-----
+
+The power deck reads 567 uW at tt (codes 0, 32 and 63, logic included, CI run of this revision, OTA extracted). Its core part is 547 uW at code 63, or 166 uA from vdd, and the logic adds 19.8 uW from vddd. The branches of the OTA are taken from the operating point of the reset loop at tt (schematic), and the rest is the difference to the power deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current (uA)
+     - Power (uW)
+   * - Output branch (MPOUT into MNOUT)
+     - 49.7
+     - 164
+   * - P output mirror diode (MPODIODE)
+     - 8.4
+     - 28
+   * - N and P cell tails
+     - 47.5
+     - 157
+   * - Cell references and gain diodes
+     - 11.7
+     - 39
+   * - Fold feeds
+     - 8.7
+     - 29
+   * - Offset reference (MOFFREF)
+     - 1.5
+     - 5
+   * - Bias bank with its 10 uA input, trim DAC, comparator and shifters
+     - 38.6
+     - 127
+   * - Logic, from vddd
+     -
+     - 19.8
+
+The output branch and its mirror took 139 uA (460 uW) before the offset sinks. As a figure of merit for the settling we use Iq ts / (CL dV ln(1/e)), with Iq the core's supply current, ts the settling time to e = 0.05 % of dV = 2 V and CL = 47 pF. It is 0.060 at tt (166 uA, 261 ns) and 0.066 at fast, the slowest-settling corner (283 ns), taken there with tt's current because the power deck runs at tt only (CI run of this revision, OTA extracted). Smaller is better: it is the settling time measured in units of the time that Iq alone would take to slew CL by dV over ln(1/e).
 
 Main curves
 -----------
 
-Each curve is made by `make plots` from one simulation at tt, with its generator under doc/plots.
+Each curve is made by `make plots` from one simulation at tt, with its generator under doc/plots. The readout, settling, loop-gain, noise and INL curves were drawn before the offset-sink output stage and have not been redrawn for this revision. The schematic and layout plots are of this revision.
 
 .. image:: plots/readout.png
 
@@ -319,12 +357,12 @@ Logic
 
 The sequencer and trim search (rtl/gribuf_ctrl.sv) go through the kit's stock OpenROAD flow by flow/run.sh at 20 MHz, timed at the flow's slow and fast Liberty corners with a 5 % derate. It takes 173 standard cells, fill excluded (27 flops, 21 port buffers and 6 clock-tree cells among them), on a core of 7065 um2 at 35 % utilisation. It routes with no violation, counting the detailed router's DRC, the antenna check and the kit's KLayout DRC deck without its density rules, which apply to the filled die rather than to a block. The worst slacks are 9.49 ns setup and 0.30 ns hold at the slow corner and 9.79 ns setup and 0.13 ns hold at the fast corner, with the flow's extracted parasitics (flow bench, CI run). Around the model, the logic bench makes 2925 checks of the phase timing, the power-up sequence, the trim search over the whole range in both signs and pixels read end to end, and none fails. The reset test, with rst_n asserted at time zero, in a trim period and in a pixel, finds no unknown output.
 
-On transistors the logic is the flow's final netlist on the kit's standard cells (make all, flow/netlist_spice.py). Clocked at 20 MHz, it draws 19.9 uW from vddd at tt over 8 clocks of its first refresh period, which the power deck adds to the core's figure (811.4 uW in all at tt in the sign-off run of this revision). A run of the logic alone over its first 6.4 us, outside sign-off, read 20.2 uW over the whole first refresh period and 20.8 uW over the first trim period, so the deck's window reads about 4 % low. The flops and the clock tree draw nearly all of it. Inside the logic, cmp drives the A input of one sg13g2_buf_1 (input3 in the current netlist), which is the load that the comparator's level-down shifter sees.
+On transistors the logic is the flow's final netlist on the kit's standard cells (make all, flow/netlist_spice.py). Clocked at 20 MHz, it draws 19.8 uW from vddd at tt over 8 clocks of its first refresh period, which the power deck adds to the core's figure (567.1 uW in all at tt in the sign-off run of this revision). A run of the logic alone over its first 6.4 us, outside sign-off, read 20.2 uW over the whole first refresh period and 20.8 uW over the first trim period, so the deck's window reads about 4 % low. The flops and the clock tree draw nearly all of it. Inside the logic, cmp drives the A input of one sg13g2_buf_1 (input3 in the current netlist), which is the load that the comparator's level-down shifter sees.
 
 Layout
 ------
 
-The OTA is drawn by layout/ota.tcl from the kit's device generators and takes 134 x 142 um (19024 um2), most of it the two 60 x 60 um level-shifter capacitors at the top. Each class AB cell's loop and signal devices form one common-centroid row with dummies at its ends, in its own well and guard rings, and each fold sink shares a ratio array with its output device or mirror. The two cells and the two shifters are mirror images about the centre line, nothing is drawn under the shifters, and inn runs between vss tracks under a vss shield. Extraction adds 664 fF of wiring capacitance and no capacitance from inn to out or to the refresh lines.
+The OTA is drawn by layout/ota.tcl from the kit's device generators and takes 134 x 139 um (18628 um2), most of it the two 60 x 60 um level-shifter capacitors at the top. Each class AB cell's loop and signal devices form one common-centroid row with dummies at its ends, in its own well and guard rings, and each fold sink shares a ratio array with its output device or mirror. The two offset sinks and their diode are units of one size in one row on the centre line, the diode between them. The two cells and the two shifters are mirror images about the centre line, nothing is drawn under the shifters, and inn runs between vss tracks under a vss shield. Extraction adds 690 fF of wiring capacitance and no capacitance from inn to out or to the refresh lines.
 
 .. image:: plots/ota_layout.png
 
@@ -374,12 +412,12 @@ The buffer carries over the AIRS focal-plane output buffer (Foley, Low Power Hig
      - One capacitor needs one reset switch and matches the bus capacitor, so the gain tracks over corners. The inputs then sit at 0.5 V, which only PMOS input pairs accept.
    * - Refresh
      - Dynamic cascode biasing, refreshed in reset
-     - The same, through 30 kOhm, in clock 5 of the seven reset clocks
-     - A direct refresh loads the driver gate near the crossover and costs reset phase margin. In clock 5 both refresh edges land while S_rst still closes the loop.
+     - The same, through 30 kOhm from a 5 uA replica, in clock 5 of the seven reset clocks
+     - A direct refresh loads the driver gate near the crossover and costs reset phase margin. In clock 5 both refresh edges land while S_rst still closes the loop. The replica must hold its level while a refresh draws on it.
    * - Fold and output drive
      - Fold current set by a fixed sink
-     - Each fold sink is the output mirror's input, driven from its fold cascode's drain, with a slew booster
-     - A PMOS signal device feeding a fixed sink subtracts from it and caps the output current. Resetting 47 pF every pixel needs far more current than the quiescent.
+     - Each fold sink is the output mirror's input, driven from its fold cascode's drain, with a slew booster, and a fixed offset sink beside it takes the feed, the DAC's share and part of the signal current
+     - A PMOS signal device feeding a fixed sink subtracts from it and caps the output current. Resetting 47 pF every pixel needs far more current than the quiescent. The offset sink keeps the quiescent current out of the six-fold output mirror, which leaves the output branch at 50 uA instead of 119 uA.
    * - Trim
      - None
      - 6-bit steering DAC at the folding nodes, searched at power-up with a half step

@@ -15,12 +15,12 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - A dark pixel after a full-scale one. Reset must return about 98 pC, so at 0.5 mA the refresh starts unsettled and the next pixel inherits the residue.
      - Breaks readout at slow
      - Class AB output for about 1 mA each way, refresh in one clock only (clock 5 since AS2).
-     - The settle deck prints the reset return time (187 ns at tt, 190 ns at slow, 198 ns at fast), which ends before the refresh starts 250 ns into reset. The readout deck reads a dark pixel after the full-scale one (0.49 mV at tt, 0.62 mV at slow, 0.25 mV at fast).
+     - The settle deck prints the reset return time (187 ns at tt, 193 ns at slow, 198 ns at fast), which reset_return holds to the refresh's start 250 ns into reset. The readout deck reads a dark pixel after the full-scale one (0.38 mV at tt, 0.67 mV at slow, 0.57 mV at fast).
    * - DR2
      - The refresh loads the driver gate near the loop's crossover and costs reset phase margin.
      - Breaks pm_reset
      - Refresh through 30 kOhm of rhigh, about 160 ns with the 5.4 pF shifters. Two refresh-only periods at power-up.
-     - pm_reset prints both cases and reports the worse (60.1 deg at slow, with the refresh off 0.7 to 0.9 deg below the refresh on). The startup deck starts from discharged nodes with a 1 us supply ramp (1.44 mV worst pixel, at fast).
+     - pm_reset prints both cases and reports the worse (61.1 deg at slow, with the refresh off 0.7 to 0.9 deg below the refresh on). The startup deck starts from discharged nodes with a 1 us supply ramp (0.67 mV worst pixel, at slow).
    * - DR3
      - Six MSB-first decisions truncate, leaving up to a whole step.
      - Breaks offset_trimmed
@@ -60,7 +60,7 @@ The plan was reviewed before any design work by reviewers who had no part in it,
      - Sixty trim runs and a fault on the trim row would push CI past 30 minutes.
      - Risk to CI time
      - The trim deck runs the 18 us power-up only, and no fault aims at the trim row.
-     - .ci/run prints its run time, each bench's and their sum. The whole-chip decks keep ngspice's default trtol beside the logic's XSPICE devices (design notes), which halved the trim deck's run time. The clean-clone CI run of this revision took 1598 s on 8 cores, of which the 60 trim runs took 5491 s of run time, and the benches 152 CPU-minutes in all, within the aim of 30 minutes and the budget of 180 CPU-minutes.
+     - .ci/run prints its run time, each bench's and their sum. The whole-chip decks keep ngspice's default trtol beside the logic's XSPICE devices (design notes), which halved the trim deck's run time. The clean-clone CI run of the revision before the offset-sink output stage took 1598 s on 8 cores, of which the 60 trim runs took 5491 s, and the benches 152 CPU-minutes in all. The CI run of this revision took 1911 s and 180.3 CPU-minutes (6779 s for the trim runs), just over the aim of 30 minutes and the budget of 180, which signoff/pending lists (ci_time).
    * - R1
      - A PMOS signal device feeding a fixed fold sink subtracts, so the output mirror gets at most the sink current and the peak output current falls to about 128 uA.
      - Breaks reset return
@@ -114,7 +114,7 @@ Before the OTA was drawn, the whole buffer as built was reviewed once more by a 
      - Each class AB cell holds its loop device through a loop of its own, and each fold sink closes a follower loop. Broken at their high-impedance nodes, three of them had 18 to 25 deg at tt on the schematic, and a kick into w_p rang at 72 MHz.
      - Ringing at every corner, and a risk of oscillation over process and layout
      - A 30 kOhm zero and 7 x 7 um in each cell's compensation, and 10 x 10 um on gp.
-     - The local_loops bench breaks each loop in a copy of the OTA as simulated, at reset with the refresh on and off and while integrating. Its rows hold each to 45 deg at every corner (53.0 deg worst, the P fold at slow, extracted; 56.3 deg before the kit buffers and the estimated wire loads of this revision).
+     - The local_loops bench breaks each loop in a copy of the OTA as simulated, at reset with the refresh on and off and while integrating. Its rows hold each to 45 deg at every corner (51.8 deg worst, the P fold at slow, extracted, in the CI run of this revision).
 
 We hold every local loop to 45 deg. A local loop closes as a pole pair near its crossover, and at 45 deg that pair has a damping factor of about 0.42. It then peaks by 2.4 dB, and its ringing falls to 0.05% within 7.6/(0.42 x 2 pi f_c), which is 50 to 65 ns for the cells and the N fold, which cross at 45 to 60 MHz, and about 36 ns for the P fold near 80 MHz. That is well inside the main loop's own linear settling to the same accuracy, about 155 ns for its 8 MHz crossover, so a local loop at 45 deg adds no tail that the settling row could see. Below 30 deg the damping factor falls under 0.3, the ringing outlasts the main loop's settling, and the peak of about 6 dB at 60 MHz comes within some 15 dB of the main loop's unity gain.
 
@@ -150,12 +150,12 @@ After sign-off the whole buffer was read once more against the specification's v
      - Ideal bridges and sources drove the level shifters, and only sum, bus and out carried wire loads.
      - Optimistic figures on the schematic cells
      - A kit sg13g2_buf_1 drives every level shifter in every deck of the core, the logic's input cell loads cmp, an unknown logic output drives mid-rail, and every net between blocks and inside each undrawn cell carries an estimated load.
-     - Every whole-chip and core deck through spice/gribuf_core.spice and spice/gribuf.spice. In the sign-off run of this revision readout_typical reads 0.94 mV and settling 282 ns at fast, with the OTA extracted. The estimates and the floorplan sketch they come from are in the design notes.
+     - Every whole-chip and core deck through spice/gribuf_core.spice and spice/gribuf.spice. In the sign-off run of this revision readout_typical reads 0.63 mV and settling 283 ns at fast, with the OTA extracted. The estimates and the floorplan sketch they come from are in the design notes.
    * - SB5
      - The power deck left out the sequencer.
      - Power under-reported
      - The flow's final netlist of the logic, on the kit's standard cells, is clocked beside the core in the power deck.
-     - The power deck prints p_logic_uw (19.9 uW at tt) and adds it to p_uw (811 uW at tt in the sign-off run of this revision). The share's measurement is tested on an ideal stand-in (tests/run, logic_share).
+     - The power deck prints p_logic_uw (19.8 uW at tt) and adds it to p_uw (567 uW at tt in the sign-off run of this revision). The share's measurement is tested on an ideal stand-in (tests/run, logic_share).
    * - SB6
      - The DAC's step is fixed while the input pair's transconductance falls with temperature, so a trimmed offset drifts as the die warms.
      - Risk to the trimmed offset over temperature
@@ -170,7 +170,7 @@ After sign-off the whole buffer was read once more against the specification's v
      - 100 MOhm across Cf lowered the noise gain at 1 kHz by about 22%.
      - Small
      - A 1 MH inductor closes the summing node's DC path.
-     - The noise deck reads 97.1 uV integrating and 163.4 uV in all at tt and 85 C in the sign-off run of this revision.
+     - The noise deck reads 94.5 uV integrating and 160.8 uV in all at tt and 85 C in the sign-off run of this revision.
    * - SB9
      - The logic bench's script took its bench from the environment, the switch charge deck had ideal capacitors and a fixed dip, and the DAC deck an ideal reference and fixed folding nodes.
      - Figures that did not follow their corner
@@ -185,7 +185,7 @@ After sign-off the whole buffer was read once more against the specification's v
      - The decision gain at the last trim step is about 35, not the plan's 75, so the comparator row no longer protects offset_trimmed on its own.
      - Costs margin on offset_trimmed
      - Open. A higher decision gain, and the comparator row's limit defended with the measured gain.
-     - The model bench fits trim_gain at each corner (34.7 at tt, 32.2 at slow, 33.9 at fast). Listed in signoff/pending.
+     - The model bench fits trim_gain at each corner (34.6 at tt, 31.8 at slow, 34.1 at fast). Listed in signoff/pending.
    * - SB12
      - The trim range is about +-13.8 mV at tt against the specification's "about +-20 mV".
      - A third short of the trim range

@@ -19,47 +19,47 @@ gribuf is the analog video output of an infrared line-sensor readout chip on IHP
 
 ## Results
 
-Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. Every figure is from the sign-off run in the CI run of this revision (`.ci/run` on a clean clone, SIGNOFF PASS for both configurations, 1598 s on 8 cores), in which the OTA is its drawn layout, extracted by signoff with capacitance only, and the other blocks are their schematics with estimated wire loads, driven through the kit's standard-cell buffers. The model column is the real-number model, fitted at each corner by the model bench of the same run. No run with every block on its schematic was made for this revision. The run time is the longest run of the bench in that CI run, with 8 at once on 8 cores.
+Each row is held at the typical (tt, 3.3 V, 27 C), slow (ss with res, cap and hbt at wcs, 3.0 V, 0 C) and fast (ff with bcs, 3.6 V, 85 C) corners unless it names fewer, and the worst corner or mismatch sample is named. Every figure is from the sign-off run in the CI run of this revision (`.ci/run` on a clean clone, SIGNOFF PASS for both configurations, 1911 s on 8 cores), in which the OTA is its drawn layout, extracted by signoff with capacitance only, and the other blocks are their schematics with estimated wire loads, driven through the kit's standard-cell buffers. The model column is the real-number model, fitted at each corner by the model bench of the same run. No run with every block on its schematic was made for this revision. The run time is the longest run of the bench in that CI run, with 8 at once on 8 cores.
 
 | Row | Limit | Extracted OTA | Model | Bench | Run time |
 | --- | --- | --- | --- | --- | --- |
-| readout_typical | 2 mV | 0.94 mV | | benches/readout.sp | 206 s |
-| readout, every corner | 4 mV | 1.44 mV (fast) | | benches/readout.sp | |
-| startup, every corner | 5 mV | 1.44 mV (fast) | | benches/startup.sp | 180 s |
-| settling | 1500 ns | 282 ns (fast) | 365 ns (fast) | benches/settle.sp | 78 s |
-| settling_stretch | 1000 ns | 282 ns (fast) | 365 ns (fast) | benches/settle.sp | |
-| reset_return (plan budget, stretch) | 300 ns | 198 ns (fast) | | benches/settle.sp | |
-| peak_current_up (project row) | 1 mA | 1.28 mA (slow) | | benches/settle.sp | |
-| peak_current_down (project row) | 1 mA | 3.30 mA (slow) | | benches/settle.sp | |
-| pm_reset, refresh on and off | 55 deg | 60.1 deg (slow) | | benches/pm_reset.sp | 24 s |
-| pm_integrate | 55 deg | 81.4 deg (tt) | | benches/pm_integrate.sp | 15 s |
-| ota_pm_unity, OTA alone (signoff/ota.toml) | 55 deg | 64.7 deg (slow) | | benches/ota_loop.sp | |
-| pm_ncell, pm_pcell, pm_nfold, pm_pfold (project rows) | 45 deg | 66.8, 64.6, 63.1, 53.0 deg | | benches/local_loops.py | 149 s |
-| offset_trimmed, 30 seeds at tt and slow | 1 mV | 0.30 mV (tt) | | benches/trim.sp | 102 s a seed |
-| trim_in_range, 30 seeds at tt and slow | 1 LSB | 18 LSB (slow) | | benches/trim.sp | |
-| offset_untrimmed (stretch), 30 seeds at tt and slow | 20 mV | 5.97 mV (tt) | | benches/trim.sp | |
-| comparator_offset (project row), 30 seeds at tt and slow | 15 mV | 9.78 mV (tt) | | benches/comparator.sp | 20 s a seed |
-| half_step (project row) | 0.45 to 0.55 | 0.50 | | benches/blocks/dac6_linearity.sp | 39 s |
+| readout_typical | 2 mV | 0.63 mV | | benches/readout.sp | 219 s |
+| readout, every corner | 4 mV | 0.68 mV (slow) | | benches/readout.sp | |
+| startup, every corner | 5 mV | 0.67 mV (slow) | | benches/startup.sp | 197 s |
+| settling | 1500 ns | 283 ns (fast) | 363 ns (fast) | benches/settle.sp | 128 s |
+| settling_stretch | 1000 ns | 283 ns (fast) | 363 ns (fast) | benches/settle.sp | |
+| reset_return (project row), before the refresh | 250 ns | 198 ns (fast) | | benches/settle.sp | |
+| peak_current_up (project row) | 1 mA | 1.16 mA (slow) | | benches/settle.sp | |
+| peak_current_down (project row) | 1 mA | 2.60 mA (slow) | | benches/settle.sp | |
+| pm_reset, refresh on and off | 55 deg | 61.1 deg (slow) | | benches/pm_reset.sp | 32 s |
+| pm_integrate | 55 deg | 81.2 deg (fast) | | benches/pm_integrate.sp | 21 s |
+| ota_pm_unity, OTA alone (signoff/ota.toml) | 55 deg | 63.1 deg (slow) | | benches/ota_loop.sp | |
+| pm_ncell, pm_pcell, pm_nfold, pm_pfold (project rows) | 45 deg | 67.0, 66.7, 59.1, 51.8 deg | | benches/local_loops.py | 159 s |
+| offset_trimmed, 30 seeds at tt and slow | 1 mV | 0.39 mV (slow) | | benches/trim.sp | 138 s a seed |
+| trim_in_range, 30 seeds at tt and slow | 1 LSB | 21 LSB (tt) | | benches/trim.sp | |
+| offset_untrimmed (stretch), 30 seeds at tt and slow | 20 mV | 5.22 mV (slow) | | benches/trim.sp | |
+| comparator_offset (project row), 30 seeds at tt and slow | 15 mV | 9.78 mV (tt) | | benches/comparator.sp | 18 s a seed |
+| half_step (project row) | 0.45 to 0.55 | 0.50 | | benches/blocks/dac6_linearity.sp | 42 s |
 | c_inn_out (signoff/ota.toml) | 0.2 fF | 0 fF | | benches/ota_coupling.py | |
-| noise, tt at 85 C (estimate) | 200 uV | 163 uV | | benches/noise.sp | 10 s |
-| power at tt, codes 0, 32 and 63, logic included | 1000 uW | 811 uW | | benches/power.sp | 324 s |
-| power_stretch at tt | 600 uW | 811 uW (not met) | | benches/power.sp | |
-| inl, over 21 levels | 0.05 % | | 0.034 % (fast) | benches/model.py | 168 s |
-| model_agreement, four pixels | 2 mV | | 0.65 mV (fast) | benches/model.py | |
+| noise, tt at 85 C (estimate) | 200 uV | 161 uV | | benches/noise.sp | 10 s |
+| power at tt, codes 0, 32 and 63, logic included | 1000 uW | 567 uW | | benches/power.sp | 357 s |
+| power_stretch at tt | 600 uW | 567 uW | | benches/power.sp | |
+| inl, over 21 levels | 0.05 % | | 0.024 % (fast) | benches/model.py | 188 s |
+| model_agreement, four pixels | 2 mV | | 0.62 mV (fast) | benches/model.py | |
 
 | Logic row | Limit | Figure | Bench | Run time |
 | --- | --- | --- | --- | --- |
 | logic_bench | 0 checks | 0 of 2925 checks failed | benches/logic.sh (tb/gribuf_tb.sv) | 3 s with the reset test |
 | logic_reset | 0 outputs | 0 outputs unknown | benches/logic.sh (tb/gribuf_reset_tb.sv) | |
-| flow_violations | 0 | 0 | flow/run.sh | 130 s |
+| flow_violations | 0 | 0 | flow/run.sh | 128 s |
 | slack_setup_slow, slack_hold_slow | 0 ns | 9.49 ns, 0.30 ns | flow/run.sh | |
 | slack_setup_fast, slack_hold_fast | 0 ns | 9.79 ns, 0.13 ns | flow/run.sh | |
 
-The model's settling time is that of its single-pole loop with the measured slew rates, so it reads about a quarter slower than the transistors. The noise figure is the integrating .noise (97 uV), the OTA noise frozen at reset (107 uV) and the reset kT/C (77 uV) added in quadrature. It is an estimate, because ngspice has no periodic noise analysis. The power figure is the core's worst code (792 uW at code 63) and the logic's 19.9 uW, which the power deck takes from the flow's netlist on the kit's standard cells in a short run of its own. The drawn OTA passes DRC and LVS in signoff/ota.toml, takes 19024 um2 and adds 664 fF of wiring capacitance. The logic takes 173 standard cells on 7065 um2 of core in the stock flow. All four planted faults (two in circuits, one in the layout, one in the logic) were caught in that run. The corner crossings and the spread over mismatch are recorded in doc/corners.rst, and the model's INL over 201 levels in doc/linearity.rst. signoff/pending lists every item that is not met, each with its figure: the stretch power, the plan's leakage budget at the bus-edge dip and a forward-biased junction in the summing node's well (each after three recorded attempts under doc/attempts/), and the findings of the last reviews that the next changes of the output stage, the switches and the DAC are to mend. The benches took 152 CPU-minutes in that run, against a budget of 180.
+The model's settling time is that of its single-pole loop with the measured slew rates, so it reads about a quarter slower than the transistors. The noise figure is the integrating .noise (94 uV), the OTA noise frozen at reset (105 uV) and the reset kT/C (77 uV) added in quadrature. It is an estimate, because ngspice has no periodic noise analysis. The power figure is the core's worst code (547 uW at code 63) and the logic's 19.8 uW, which the power deck takes from the flow's netlist on the kit's standard cells in a short run of its own. The drawn OTA passes DRC and LVS in signoff/ota.toml, takes 18628 um2 and adds 690 fF of wiring capacitance. The logic takes 173 standard cells on 7065 um2 of core in the stock flow. All four planted faults (two in circuits, one in the layout, one in the logic) were caught in that run. The corner crossings and the spread over mismatch are recorded in doc/corners.rst, and the model's INL over 201 levels in doc/linearity.rst. signoff/pending lists every item that is not met, each with its figure: the plan's leakage budget at the bus-edge dip and a forward-biased junction in the summing node's well (each after six recorded attempts under doc/attempts/), the findings of the last review that the next changes of the switches and the DAC are to mend, and CI's time. The benches took 180.3 CPU-minutes in that run, against a budget of 180, and the whole run 1911 s against 30 minutes.
 
 ![Readout at tt](doc/plots/readout.png)
 
-The plot (`make plots`, from benches/blocks/readout_wave.sp at tt, schematic) shows the full-scale, dark, half-scale and dark pixels of the readout deck after ready rises. At the reset after the full-scale pixel the output undershoots while the class AB stage pulls the 47 pF down, and at the full-scale bus edge the summing node dips below ground.
+The plot (`make plots`, from benches/blocks/readout_wave.sp at tt, schematic, drawn before the offset-sink output stage and not redrawn for this revision) shows the full-scale, dark, half-scale and dark pixels of the readout deck after ready rises. At the reset after the full-scale pixel the output undershoots while the class AB stage pulls the 47 pF down, and at the full-scale bus edge the summing node dips below ground.
 
 ![OTA layout](doc/plots/ota_layout.png)
 
