@@ -87,7 +87,7 @@ as gn's own load does for the N fold} 1415 380 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 100 0 0 {name=MPODIODE l=0.7u w=8.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {PMOS output mirror
 input, L as the sinks} 2225 136 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 260 0 0 {name=MPMCAS l=0.5u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 260 0 0 {name=MPMCAS l=0.5u w=48u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {holds the copy at the sink's
 drain, sets the peak up} 2225 296 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 420 0 0 {name=MPMIRROR l=0.7u w=5.6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
